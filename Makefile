@@ -1,0 +1,50 @@
+# Esstash build and test
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := rat_bit precharge sense_amp write_driver in_reg row_decoder ckpt_driver timing
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists rtl cases sim test pytest signoff clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable $HOME/.xschem, and undo in memory so parallel runs do not collide
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) --netlist_filename $(@F) $< > $@.log 2>&1
+	@if grep -q 'IS MISSING' $@; then echo "$@: missing symbols"; rm -f $@; exit 1; fi
+	@test -s $@
+
+rtl: build/rtl/pattern_top.vvp
+
+build/rtl/pattern_top.vvp: rtl/pattern_top.sv rtl/esstash_ctrl.sv tests/cases/pattern_stim.svh
+	@mkdir -p $(@D)
+	iverilog -g2012 -I tests/cases -o $@ rtl/pattern_top.sv rtl/esstash_ctrl.sv
+
+cases:
+	$(PYTHON) tests/gen_pattern.py
+
+sim: all
+	signoff sim signoff/esstash.toml pattern --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(RUN_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: all pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,200 @@
+* Esstash read access, port 0 on the critical column, fast and robust mode
+
+* Entry 15 of bit 5 holds 1 and entry 14 holds 0, so every read after the first changes
+* RD0. Port 1 reads in some cycles and idles in others while port 0 reads, and its RD
+* must hold. Every captured input is valid only in the 0.3 ns before its edge.
+
+.include $ROOT/spice/esstash_slice.spice
+.csparam vhalf = {vdd/2}
+.csparam vlow = {0.3*vdd}
+.csparam vhigh = {0.7*vdd}
+
+* supply
+Vdd VDD 0 {vdd}
+
+* stimulus through 50 ps bridges, 50 ohm and kit buffers
+.subckt pin_driver in out VDD VSS
+Rsource in mid 50
+Xbuffer out mid VDD VSS sg13g2_buf_1
+.ends
+
+Astimulus [clk mode re0 re1 ra0_3 ra0_2 ra0_1 ra0_0 ra1_3 ra1_2 ra1_1 ra1_0] stimulus
+.model stimulus d_source(input_file="$ROOT/tests/cases/read.vec")
+Abridge [clk mode re0 re1 ra0_3 ra0_2 ra0_1 ra0_0 ra1_3 ra1_2 ra1_1 ra1_0]
++ [s_clk s_mode s_re0 s_re1 s_ra0_3 s_ra0_2 s_ra0_1 s_ra0_0 s_ra1_3 s_ra1_2 s_ra1_1 s_ra1_0] bridge
+.model bridge dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+Xpclk s_clk CLK VDD 0 pin_driver
+Xpmode s_mode MODE VDD 0 pin_driver
+Xpre0 s_re0 RE0 VDD 0 pin_driver
+Xpre1 s_re1 RE1 VDD 0 pin_driver
+Xpra03 s_ra0_3 RA03 VDD 0 pin_driver
+Xpra02 s_ra0_2 RA02 VDD 0 pin_driver
+Xpra01 s_ra0_1 RA01 VDD 0 pin_driver
+Xpra00 s_ra0_0 RA00 VDD 0 pin_driver
+Xpra13 s_ra1_3 RA13 VDD 0 pin_driver
+Xpra12 s_ra1_2 RA12 VDD 0 pin_driver
+Xpra11 s_ra1_1 RA11 VDD 0 pin_driver
+Xpra10 s_ra1_0 RA10 VDD 0 pin_driver
+
+* clock and registers
+* The slice's other 28 rising-edge and 22 falling-edge registers load the clock.
+Xclock CLK CLKR CLKF VDD 0 esstash_clock
+Xra0 RA03 RA02 RA01 RA00 CLKR RAQ03 RAQ02 RAQ01 RAQ00 VDD 0 esstash_reg4
+Xra1 RA13 RA12 RA11 RA10 CLKR RAQ13 RAQ12 RAQ11 RAQ10 VDD 0 esstash_reg4
+Xre0 RE0 CLKR REQ0 REQB0 VDD 0 in_reg
+Xre1 RE1 CLKR REQ1 REQB1 VDD 0 in_reg
+Xmode MODE CLKR MODEQ MODEQB VDD 0 in_reg
+Xrisingload 0 CLKR RLQ RLQB VDD 0 in_reg m=28
+Xfallingload 0 CLKF FLQ FLQB VDD 0 in_reg m=22
+
+* timing, no restore in this bench
+Xtiming CLKR MODEQ 0 WLEN SAE PCHB CKEN WWEN VDD 0 timing
+XCSAE SAE 0 cparasitic C=80f
+XCPCHB PCHB 0 cparasitic C=80f
+
+* decoders of ports 0 and 1
+Xdec0 RAQ03 RAQ02 RAQ01 RAQ00 REQ0 WLEN
++ WL15P0 WL14P0 WL13P0 WL12P0 WL11P0 WL10P0 WL9P0 WL8P0 WL7P0 WL6P0 WL5P0 WL4P0 WL3P0 WL2P0 WL1P0 WL0P0
++ VDD 0 row_decoder
+Xdec1 RAQ13 RAQ12 RAQ11 RAQ10 REQ1 WLEN
++ WL15P1 WL14P1 WL13P1 WL12P1 WL11P1 WL10P1 WL9P1 WL8P1 WL7P1 WL6P1 WL5P1 WL4P1 WL3P1 WL2P1 WL1P1 WL0P1
++ VDD 0 row_decoder
+
+* wordline loads: rows 15 and 14 have bit 5 in full, the others are lumped
+Xrow15 0 0 0 0 WL15P1 WL15P0 0 0 0 esstash_row_load cells=5
+Xrow14 0 0 0 0 WL14P1 WL14P0 0 0 0 esstash_row_load cells=5
+Xrow13 0 0 0 0 WL13P1 WL13P0 0 0 0 esstash_row_load cells=6
+Xrow12 0 0 0 0 WL12P1 WL12P0 0 0 0 esstash_row_load cells=6
+Xrow11 0 0 0 0 WL11P1 WL11P0 0 0 0 esstash_row_load cells=6
+Xrow10 0 0 0 0 WL10P1 WL10P0 0 0 0 esstash_row_load cells=6
+Xrow9 0 0 0 0 WL9P1 WL9P0 0 0 0 esstash_row_load cells=6
+Xrow8 0 0 0 0 WL8P1 WL8P0 0 0 0 esstash_row_load cells=6
+Xrow7 0 0 0 0 WL7P1 WL7P0 0 0 0 esstash_row_load cells=6
+Xrow6 0 0 0 0 WL6P1 WL6P0 0 0 0 esstash_row_load cells=6
+Xrow5 0 0 0 0 WL5P1 WL5P0 0 0 0 esstash_row_load cells=6
+Xrow4 0 0 0 0 WL4P1 WL4P0 0 0 0 esstash_row_load cells=6
+Xrow3 0 0 0 0 WL3P1 WL3P0 0 0 0 esstash_row_load cells=6
+Xrow2 0 0 0 0 WL2P1 WL2P0 0 0 0 esstash_row_load cells=6
+Xrow1 0 0 0 0 WL1P1 WL1P0 0 0 0 esstash_row_load cells=6
+Xrow0 0 0 0 0 WL0P1 WL0P0 0 0 0 esstash_row_load cells=6
+
+* critical column, entries 15 and 14 in full, ports 2 to 5 idle
+Xbit15 0 0 0 0 WL15P1 WL15P0 0 0
++ VDD VDD VDD VDD RBL1 RBL0 VDD VDD VDD VDD RBLB1 RBLB0
++ VDD VDD VDD VDD 0 0 0 0 0 0 0 0 VDD 0 rat_bit
+Xbit14 0 0 0 0 WL14P1 WL14P0 0 0
++ VDD VDD VDD VDD RBL1 RBL0 VDD VDD VDD VDD RBLB1 RBLB0
++ VDD VDD VDD VDD 0 0 0 0 0 0 0 0 VDD 0 rat_bit
+Xcolumn VDD VDD VDD VDD RBL1 RBL0 VDD VDD VDD VDD RBLB1 RBLB0
++ VDD VDD VDD VDD 0 esstash_column_load cells=14
+XCRBL0 RBL0 0 cparasitic C=32f
+XCRBLB0 RBLB0 0 cparasitic C=32f
+XCRBL1 RBL1 0 cparasitic C=32f
+XCRBLB1 RBLB1 0 cparasitic C=32f
+
+* column periphery of ports 0 and 1, the other 34 on SAE and PCHB as loads
+Xpc0 RBL0 RBLB0 PCHB VDD precharge
+Xpc1 RBL1 RBLB1 PCHB VDD precharge
+Xsa0 RBL0 RBLB0 SAE REQ0 RD0 VDD 0 sense_amp
+Xsa1 RBL1 RBLB1 SAE REQ1 RD1 VDD 0 sense_amp
+Xpcload IDLEBL IDLEBL PCHB VDD precharge m=34
+Xsaload IDLEBL IDLEBL SAE 0 IDLERD VDD 0 sense_amp m=34
+Ridle IDLEBL VDD 1
+
+* RD loads
+Xff0 FFQ0 0 RD0 VDD VDD 0 sg13g2_dfrbpq_1
+Xff1 FFQ1 0 RD1 VDD VDD 0 sg13g2_dfrbpq_1
+XCRD0 RD0 0 cparasitic C=10f
+XCRD1 RD1 0 cparasitic C=10f
+
+.ic v(xbit15.q)={vdd} v(xbit15.qb)=0 v(xbit14.q)=0 v(xbit14.qb)={vdd}
+.tran 10p 57n
+
+.control
+set num_threads=1
+run
+
+* rising edges of CLK at the pin, cycles 0 to 7
+meas tran edge2 when v(clk)=vhalf rise=3
+meas tran edge3 when v(clk)=vhalf rise=4
+meas tran edge4 when v(clk)=vhalf rise=5
+meas tran edge5 when v(clk)=vhalf rise=6
+meas tran edge6 when v(clk)=vhalf rise=7
+
+* RD after each cycle
+meas tran rd0c1 find v(rd0) at=8.9n
+meas tran rd0c2 find v(rd0) at=14.9n
+meas tran rd0c3 find v(rd0) at=20.9n
+meas tran rd0c4 find v(rd0) at=26.9n
+meas tran rd0c5 find v(rd0) at=34.9n
+meas tran rd0c6 find v(rd0) at=42.9n
+meas tran rd1c1 find v(rd1) at=8.9n
+meas tran rd1c2 find v(rd1) at=14.9n
+meas tran rd1c3 find v(rd1) at=20.9n
+meas tran rd1c4 find v(rd1) at=26.9n
+meas tran rd1c5 find v(rd1) at=34.9n
+meas tran rd1c6 find v(rd1) at=42.9n
+
+* expected: port 0 reads 1 0 1 0 1 0, port 1 reads 0, holds, reads 1, holds twice, reads 0
+let high = vhigh
+let low = vlow
+let read_errors = 0
+if rd0c1 < high
+  let read_errors = read_errors + 1
+end
+if rd0c2 > low
+  let read_errors = read_errors + 1
+end
+if rd0c3 < high
+  let read_errors = read_errors + 1
+end
+if rd0c4 > low
+  let read_errors = read_errors + 1
+end
+if rd0c5 < high
+  let read_errors = read_errors + 1
+end
+if rd0c6 > low
+  let read_errors = read_errors + 1
+end
+if rd1c1 > low
+  let read_errors = read_errors + 1
+end
+if rd1c2 > low
+  let read_errors = read_errors + 1
+end
+if rd1c3 < high
+  let read_errors = read_errors + 1
+end
+if rd1c4 < high
+  let read_errors = read_errors + 1
+end
+if rd1c5 < high
+  let read_errors = read_errors + 1
+end
+if rd1c6 > low
+  let read_errors = read_errors + 1
+end
+echo "read_errors = $&read_errors"
+
+* access from the CLK pin to RD0 at VDD/2, one read of each value in each mode
+meas tran rd2 when v(rd0)=vhalf fall=1 from=$&edge2
+meas tran rd3 when v(rd0)=vhalf rise=1 from=$&edge3
+meas tran rd4 when v(rd0)=vhalf fall=1 from=$&edge4
+meas tran rd5 when v(rd0)=vhalf rise=1 from=$&edge5
+meas tran rd6 when v(rd0)=vhalf fall=1 from=$&edge6
+let fast = vector(2)
+let fast[0] = 1e9 * (rd2 - edge2)
+let fast[1] = 1e9 * (rd3 - edge3)
+let robust = vector(3)
+let robust[0] = 1e9 * (rd4 - edge4)
+let robust[1] = 1e9 * (rd5 - edge5)
+let robust[2] = 1e9 * (rd6 - edge6)
+let access_fast = vecmax(fast)
+let access_robust = vecmax(robust)
+if read_errors = 0
+  echo "access_fast_ns = $&access_fast"
+  echo "access_robust_ns = $&access_robust"
+end
+.endc
+.end

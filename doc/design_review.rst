@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working
+concrete cases by hand. A second reading of the plan added cases R2-1 to R2-4. Each
+finding below is held by a test or a bench run; the last column says whether that run
+has been made on the current design, and where.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Run yet
+   * - DR1
+     - An allocate in the cycle of an older write snapshots the map before that write,
+       so a later restore loses the older instruction's mapping.
+     - serious
+     - A branch that asks for a checkpoint is the oldest instruction of its rename group.
+       Stated in the datasheet and in the controller.
+     - Pattern: cycle 5 writes entry 15 and allocates; a later restore of that tag and
+       a read of entry 15 expect the map from before the group.
+     - see README
+   * - DR2
+     - An idle read port fires its sense amplifiers on a zero split and changes RD.
+     - serious
+     - The port's registered RE (EN) gates SAE inside sense_amp.
+     - Read bench: port 1 alternates reads and idle cycles while port 0 reads, and RD1
+       must hold. The pattern checker compares every RD in every cycle.
+     - see README
+   * - DR3
+     - Hold race at the slice inputs at ff: the controller's outputs arrive about 0.1 ns
+       after the edge.
+     - serious
+     - A short delay ahead of D in in_reg makes hold at the pin, insertion included,
+       0 ns or less. The pattern bench's bridges carry the kit flip-flop's clock-to-Q
+       at the corner.
+     - in_reg bench (rows in_reg_hold and in_reg_setup); pattern bench with back-to-back
+       allocates and a restore of the first tag.
+     - see README
+   * - DR4
+     - A write captured at CLK rising and launched in the low phase misses 2 ns.
+     - serious
+     - WE, WA and WD are captured at CLK falling, and the write row is timed from it.
+     - Write bench, timed from the capturing falling edge, data checked.
+     - see README
+   * - DR5
+     - Two planted faults could not be caught by any row.
+     - serious
+     - Project rows split_fast_budget (60 mV) and split_robust_budget (96 mV); the
+       isolation fault is aimed at read_fast.
+     - Fault runs. The faults are not planted yet.
+     - no
+   * - DR6
+     - The pattern bench's CPU time exceeded the deck limit.
+     - moderate
+     - 64 accesses in 16 cycles, minutes = 45, faults aimed at short benches.
+     - One signoff sim of pattern, split and read at ss, CPU times in the README.
+     - see README
+   * - DR7
+     - A phase walk of the ripple misses the worst phase inside the development window.
+     - moderate
+     - The split bench sweeps the ripple edge across the window in 0.1 ns steps in each
+       mode, with an allocate of opposite data in the read cycle.
+     - Split bench. The comparison with a walked phase has not been run.
+     - see README
+   * - DR8
+     - An illegal request cancelled legal requests of the same cycle.
+     - moderate
+     - Each illegal request is refused on its own and sets error.
+     - Directed cocotb cases. The cocotb bench is not built yet.
+     - no
+   * - DR9
+     - The bit cell was sized at 1.08 V but runs near 1.01 V under ripple.
+     - moderate
+     - The ratio chain is sized at sf and fs, cold, at 1.01 V.
+     - Rows write_low_supply, allocate_low_supply and restore_low_supply at sf and fs,
+       1.01 V; row function at sf and fs.
+     - see README
+   * - R2-1
+     - A branch that itself writes a register (an indirect call) and asks for a
+       checkpoint: its own write lands after the snapshot, so a restore of its tag
+       takes that write back although the branch is older than the squashed work.
+     - serious
+     - The rename stage must rename such a branch's write in an earlier group than the
+       one that carries its alloc_req. Stated in the datasheet.
+     - Pattern: the write of an indirect call in the cycle before its allocate
+       survives the restore of its tag.
+     - see README
+   * - R2-2
+     - The ratioed bit cell is only simulated with nominal devices.
+     - serious
+     - Fixed-seed mismatch runs of write, allocate and restore on the bit cell at sf
+       and fs, 1.01 V, holding each margin to 4.5 sigma.
+     - Not built yet; listed in signoff/pending.
+     - no
+   * - R2-3
+     - No bench measures the setup and hold that the controller is timed to.
+     - serious
+     - The read, write and checkpoint benches drive every captured input valid only in
+       the 0.3 ns before its edge, with the opposite value outside.
+     - Read, write and checkpoint benches at every corner.
+     - see README
+   * - R2-4
+     - The ripple sweep covers only one edge polarity.
+     - moderate
+     - The split bench places both a rising and a falling ripple edge across the window,
+       from precharge release to sense enable, in each mode.
+     - Split bench.
+     - see README

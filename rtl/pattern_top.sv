@@ -1,0 +1,89 @@
+// Pattern bench's digital side for d_cosim: rename-stage ROM, esstash_ctrl and the slice's inputs
+
+`timescale 1ns/1ps
+
+module pattern_top (
+    input  logic       CLK,
+    output logic [5:0] RE,
+    output logic [3:0] RA0 = '0,
+    output logic [3:0] RA1 = '0,
+    output logic [3:0] RA2 = '0,
+    output logic [3:0] RA3 = '0,
+    output logic [3:0] RA4 = '0,
+    output logic [3:0] RA5 = '0,
+    output logic [1:0] WE,
+    output logic [3:0] WA0 = '0,
+    output logic [3:0] WA1 = '0,
+    output logic [5:0] WD0 = '0,
+    output logic [5:0] WD1 = '0,
+    output logic [3:0] ALLOC,
+    output logic [3:0] RESTORE,
+    output logic       MODE = 1'b0,
+    output logic       RST_N
+);
+
+`include "pattern_stim.svh"
+
+    // Power-on values come from the declarations because the bench has no reset pin.
+    // RST_N starts unknown and falls one delta after time 0, so the controller's reset
+    // process is already waiting for the edge and clears its outputs before the first clock.
+    int          row = 0;
+    stim_t       stim = '0;
+    logic [3:0]  wa0_group = '0, wa1_group = '0;
+    logic [5:0]  wd0_group = '0, wd1_group = '0;
+
+    initial #0 RST_N = 1'b0;
+
+    // rename stage, with the controller in reset until edge RESET_ROWS
+    always @(posedge CLK) begin
+        stim  <= stim_row(row);
+        row   <= (row < STIM_ROWS) ? row + 1 : row;
+        RST_N <= (row >= RESET_ROWS);
+    end
+
+    // read addresses and mode, registered with re, alloc and restore
+    always_ff @(posedge CLK) begin
+        RA0  <= stim.ra0;
+        RA1  <= stim.ra1;
+        RA2  <= stim.ra2;
+        RA3  <= stim.ra3;
+        RA4  <= stim.ra4;
+        RA5  <= stim.ra5;
+        MODE <= stim.mode;
+    end
+
+    // write addresses and data, one stage more to stay with we
+    always_ff @(posedge CLK) begin
+        wa0_group <= stim.wa0;
+        wa1_group <= stim.wa1;
+        wd0_group <= stim.wd0;
+        wd1_group <= stim.wd1;
+        WA0       <= wa0_group;
+        WA1       <= wa1_group;
+        WD0       <= wd0_group;
+        WD1       <= wd1_group;
+    end
+
+    esstash_ctrl ctrl (
+        .clk         (CLK),
+        .rst_n       (RST_N),
+        .re_in       (stim.re_in),
+        .we_in       (stim.we_in),
+        .wa0         (stim.wa0),
+        .wa1         (stim.wa1),
+        .alloc_req   (stim.alloc_req),
+        .release_req (stim.release_req),
+        .release_tag (stim.release_tag),
+        .restore_req (stim.restore_req),
+        .restore_tag (stim.restore_tag),
+        .re          (RE),
+        .we          (WE),
+        .alloc       (ALLOC),
+        .restore     (RESTORE),
+        .alloc_tag   (),
+        .full        (),
+        .hold        (),
+        .error       ()
+    );
+
+endmodule
