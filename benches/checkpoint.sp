@@ -16,16 +16,19 @@
 Vdd VDD 0 {vdd}
 
 * stimulus through 50 ps bridges, 50 ohm and kit buffers
+* CLK gets a buffer strong enough for the slice's clock input, so its pin edge lines up
+* with the data pins' and each input's window holds at the pins.
 .subckt pin_driver in out VDD VSS
 Rsource in mid 50
 Xbuffer out mid VDD VSS sg13g2_buf_1
 .ends
 
-Astimulus [clk al3 al2 al1 al0 rs3 rs2 rs1 rs0] stimulus
+Astimulus [d_clk d_al3 d_al2 d_al1 d_al0 d_rs3 d_rs2 d_rs1 d_rs0] stimulus
 .model stimulus d_source(input_file="$ROOT/tests/cases/checkpoint.vec")
-Abridge [clk al3 al2 al1 al0 rs3 rs2 rs1 rs0] [s_clk s_al3 s_al2 s_al1 s_al0 s_rs3 s_rs2 s_rs1 s_rs0] bridge
+Abridge [d_clk d_al3 d_al2 d_al1 d_al0 d_rs3 d_rs2 d_rs1 d_rs0] [s_clk s_al3 s_al2 s_al1 s_al0 s_rs3 s_rs2 s_rs1 s_rs0] bridge
 .model bridge dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-Xpclk s_clk CLK VDD 0 pin_driver
+Rclk s_clk m_clk 50
+Xbclk CLK m_clk VDD 0 sg13g2_buf_8
 Xpal3 s_al3 AL3 VDD 0 pin_driver
 Xpal2 s_al2 AL2 VDD 0 pin_driver
 Xpal1 s_al1 AL1 VDD 0 pin_driver
@@ -74,7 +77,7 @@ Xrest 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VD
 .ic v(xrest.q)={vdd} v(xrest.qb)=0
 + v(xrest.cq[0])=0 v(xrest.cqb[0])={vdd} v(xrest.cq[1])={vdd} v(xrest.cqb[1])=0
 + v(xrest.cq[2])=0 v(xrest.cqb[2])={vdd} v(xrest.cq[3])={vdd} v(xrest.cqb[3])=0
-.tran 10p 69n
+.tran 50p 69n
 
 .control
 set num_threads=1
@@ -88,7 +91,7 @@ compose expect_c2 values 0 0 0 0 0 0 0 1 1 1
 compose expect_c3 values 1 1 1 1 1 1 1 1 1 0
 let checkpoint_errors = 0
 let cycle = 0
-while cycle < 10
+while cycle lt 10
   let at = (8.9 + 6 * cycle) * 1e-9
   meas tran qa find v(xa.q) at=$&at
   meas tran qb find v(xb.q) at=$&at
@@ -122,22 +125,22 @@ while cycle < 10
   let expect[7] = 1 - expect_c1[cycle]
   let expect[8] = 1 - expect_c2[cycle]
   let expect[9] = 1 - expect_c3[cycle]
-  let wrong = expect * (sample < vhigh) + (1 - expect) * (sample > vlow)
-  let checkpoint_errors = checkpoint_errors + sum(wrong)
+  let wrong = expect * (sample lt vhigh) + (1 - expect) * (sample gt vlow)
+  let checkpoint_errors = checkpoint_errors + mean(wrong) * length(wrong)
   let cycle = cycle + 1
 end
 echo "checkpoint_errors = $&checkpoint_errors"
 
 * rising edges of CLK at the pin that capture the nine commands
-meas tran edge1 when v(clk)=vhalf rise=2
-meas tran edge2 when v(clk)=vhalf rise=3
-meas tran edge3 when v(clk)=vhalf rise=4
-meas tran edge4 when v(clk)=vhalf rise=5
-meas tran edge5 when v(clk)=vhalf rise=6
-meas tran edge6 when v(clk)=vhalf rise=7
-meas tran edge7 when v(clk)=vhalf rise=8
-meas tran edge8 when v(clk)=vhalf rise=9
-meas tran edge9 when v(clk)=vhalf rise=10
+meas tran edge1 when v(clk)=vhalf rise=1 from=8.5n
+meas tran edge2 when v(clk)=vhalf rise=1 from=14.5n
+meas tran edge3 when v(clk)=vhalf rise=1 from=20.5n
+meas tran edge4 when v(clk)=vhalf rise=1 from=26.5n
+meas tran edge5 when v(clk)=vhalf rise=1 from=32.5n
+meas tran edge6 when v(clk)=vhalf rise=1 from=38.5n
+meas tran edge7 when v(clk)=vhalf rise=1 from=44.5n
+meas tran edge8 when v(clk)=vhalf rise=1 from=50.5n
+meas tran edge9 when v(clk)=vhalf rise=1 from=56.5n
 
 * node at 90 % of its new level
 meas tran a1 when v(xa.q)=v10 fall=1 from=$&edge1

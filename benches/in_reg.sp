@@ -1,9 +1,11 @@
 * Esstash input register setup and hold at the slice pin, clock insertion included
 
-* CLK and D reach the pins through the same bridge, resistor and kit buffer, and the
-* register sits on the slice's clock buffer with the other registers as its load. Each
+* CLK reaches its pin through a kit buffer as strong as the pattern bench's, D through
+* the kit buffer that carries a controller output, and the register sits on the slice's
+* clock buffer with the other registers as its load. Each
 * limit is a binary search of 12 steps on the D edge, for rising and falling data; the
-* figures are pin to pin.
+* figures are pin to pin. A last pair of runs gives D its new value only in the 0.3 ns
+* before the edge, as the controller may.
 
 .include $ROOT/spice/esstash_slice.spice
 .csparam vhalf = {vdd/2}
@@ -20,7 +22,7 @@ Vclk s_clk 0 PWL(0 0 1n 0 1.05n {vdd} 2n {vdd} 2.05n 0 3n 0 3.05n {vdd} 4n {vdd}
 Vd s_d 0 PWL(0 {first*vdd} {ta} {first*vdd} {ta+50p} {(1-first)*vdd} {tb} {(1-first)*vdd} {tb+50p} {first*vdd})
 Rclk s_clk m_clk 50
 Rd s_d m_d 50
-Xbclk CLK m_clk VDD 0 sg13g2_buf_1
+Xbclk CLK m_clk VDD 0 sg13g2_buf_4
 Xbd D m_d VDD 0 sg13g2_buf_1
 
 * register on the slice clock, the slice's other registers as load
@@ -36,17 +38,29 @@ XCQB QB 0 cparasitic C=20f
 .control
 set num_threads=1
 save clk d q
+
+* loop state lives in the constant plot, made before the first run
 let search_errors = 0
+let window_errors = 0
+let data = 0
+let step = 0
+let lo = 0
+let hi = 0
+let offset = 0
+let start = 0
+let stop = 0
+let pass = 0
+let hi_pin = 0
 let setup = vector(2)
 let hold = vector(2)
 
 * setup: D changes to the captured value s before the edge; pass when Q takes it
 let data = 0
-while data < 2
+while data lt 2
   let lo = -0.2e-9
   let hi = 0.8e-9
   let step = 0
-  while step < 14
+  while step lt 14
     if step = 0
       let offset = hi
     else
@@ -65,7 +79,7 @@ while data < 2
     meas tran clk_pin when v(clk)=vhalf rise=2
     meas tran d_pin when v(d)=vhalf cross=1
     meas tran q_after find v(q) at=4.5n
-    let pass = (1 - data) * (q_after > vhalf) + data * (q_after < vhalf)
+    let pass = (1 - data) * (q_after gt vhalf) + data * (q_after lt vhalf)
     if step = 0
       if pass = 0
         let search_errors = search_errors + 1
@@ -93,11 +107,11 @@ end
 
 * hold: the captured value is held until h after the edge; pass when Q keeps it
 let data = 0
-while data < 2
+while data lt 2
   let lo = -0.5e-9
   let hi = 0.5e-9
   let step = 0
-  while step < 14
+  while step lt 14
     if step = 0
       let offset = hi
     else
@@ -116,7 +130,7 @@ while data < 2
     meas tran clk_pin when v(clk)=vhalf rise=2
     meas tran d_pin when v(d)=vhalf cross=2
     meas tran q_after find v(q) at=4.5n
-    let pass = (1 - data) * (q_after > vhalf) + data * (q_after < vhalf)
+    let pass = (1 - data) * (q_after gt vhalf) + data * (q_after lt vhalf)
     if step = 0
       if pass = 0
         let search_errors = search_errors + 1
@@ -141,6 +155,23 @@ while data < 2
   let hold[data] = hi_pin
   let data = data + 1
 end
+
+* window: the new value only in the 0.3 ns before the edge, the old one outside
+let window_errors = 0
+let data = 0
+while data lt 2
+  let start = edge_source - 0.3n
+  alterparam first = $&data
+  alterparam ta = $&start
+  alterparam tb = $&edge_source
+  reset
+  run
+  meas tran q_after find v(q) at=4.5n
+  let pass = (1 - data) * (q_after gt vhalf) + data * (q_after lt vhalf)
+  let window_errors = window_errors + 1 - pass
+  let data = data + 1
+end
+echo "window_errors = $&window_errors"
 
 echo "search_errors = $&search_errors"
 let setup_worst = 1e9 * vecmax(setup)

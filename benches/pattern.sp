@@ -7,7 +7,7 @@
 * post script compares them with the expected file.
 
 .include $ROOT/spice/esstash_slice.spice
-.param period = 8.3n
+.param period = 6.3n
 .param first_edge = 5n
 .param tcq = {vdd > 1.3 ? 106p : (vdd > 1.15 ? 156p : 242p)}
 .csparam period_c = {period}
@@ -121,7 +121,7 @@ Xslice clk mode re5 re4 re3 re2 re1 re0 ra0_3 ra0_2 ra0_1 ra0_0
 + ra4_3 ra4_2 ra4_1 ra4_0 ra5_3 ra5_2 ra5_1 ra5_0 we1 we0 wa0_3 wa0_2
 + wa0_1 wa0_0 wa1_3 wa1_2 wa1_1 wa1_0 wd0_5 wd0_4 wd0_3 wd0_2 wd0_1 wd0_0
 + wd1_5 wd1_4 wd1_3 wd1_2 wd1_1 wd1_0 al3 al2 al1 al0 rs3 rs2
-+ rs1 rs0 rst_n rd0_5 rd0_4 rd0_3 rd0_2 rd0_1 rd0_0 rd1_5 rd1_4 rd1_3
++ rs1 rs0 rd0_5 rd0_4 rd0_3 rd0_2 rd0_1 rd0_0 rd1_5 rd1_4 rd1_3
 + rd1_2 rd1_1 rd1_0 rd2_5 rd2_4 rd2_3 rd2_2 rd2_1 rd2_0 rd3_5 rd3_4 rd3_3
 + rd3_2 rd3_1 rd3_0 rd4_5 rd4_4 rd4_3 rd4_2 rd4_1 rd4_0 rd5_5 rd5_4 rd5_3
 + rd5_2 rd5_1 rd5_0 VDD 0 esstash_slice
@@ -164,7 +164,7 @@ XCrd5_2 rd5_2 0 cparasitic C=12.5f
 XCrd5_1 rd5_1 0 cparasitic C=12.5f
 XCrd5_0 rd5_0 0 cparasitic C=12.5f
 
-.tran 20p {first_edge + 19*period}
+.tran 50p {first_edge + 19*period}
 
 .control
 set num_threads=1
@@ -181,7 +181,7 @@ run
 echo "# cycle port bit volts" > rd_samples.txt
 echo "# cycle entry bit volts" > map_samples.txt
 let cycle = 3
-while cycle < 19
+while cycle lt 19
   let at = first_edge_c + (cycle + 1) * period_c - 0.2n
   foreach port 0 1 2 3 4 5
     foreach bit 0 1 2 3 4 5

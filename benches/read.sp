@@ -13,17 +13,20 @@
 Vdd VDD 0 {vdd}
 
 * stimulus through 50 ps bridges, 50 ohm and kit buffers
+* CLK gets a buffer strong enough for the slice's clock input, so its pin edge lines up
+* with the data pins' and each input's window holds at the pins.
 .subckt pin_driver in out VDD VSS
 Rsource in mid 50
 Xbuffer out mid VDD VSS sg13g2_buf_1
 .ends
 
-Astimulus [clk mode re0 re1 ra0_3 ra0_2 ra0_1 ra0_0 ra1_3 ra1_2 ra1_1 ra1_0] stimulus
+Astimulus [d_clk d_mode d_re0 d_re1 d_ra0_3 d_ra0_2 d_ra0_1 d_ra0_0 d_ra1_3 d_ra1_2 d_ra1_1 d_ra1_0] stimulus
 .model stimulus d_source(input_file="$ROOT/tests/cases/read.vec")
-Abridge [clk mode re0 re1 ra0_3 ra0_2 ra0_1 ra0_0 ra1_3 ra1_2 ra1_1 ra1_0]
+Abridge [d_clk d_mode d_re0 d_re1 d_ra0_3 d_ra0_2 d_ra0_1 d_ra0_0 d_ra1_3 d_ra1_2 d_ra1_1 d_ra1_0]
 + [s_clk s_mode s_re0 s_re1 s_ra0_3 s_ra0_2 s_ra0_1 s_ra0_0 s_ra1_3 s_ra1_2 s_ra1_1 s_ra1_0] bridge
 .model bridge dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-Xpclk s_clk CLK VDD 0 pin_driver
+Rclk s_clk m_clk 50
+Xbclk CLK m_clk VDD 0 sg13g2_buf_8
 Xpmode s_mode MODE VDD 0 pin_driver
 Xpre0 s_re0 RE0 VDD 0 pin_driver
 Xpre1 s_re1 RE1 VDD 0 pin_driver
@@ -108,71 +111,71 @@ XCRD0 RD0 0 cparasitic C=10f
 XCRD1 RD1 0 cparasitic C=10f
 
 .ic v(xbit15.q)={vdd} v(xbit15.qb)=0 v(xbit14.q)=0 v(xbit14.qb)={vdd}
-.tran 10p 57n
+.tran 50p 57n
 
 .control
 set num_threads=1
 run
 
-* rising edges of CLK at the pin, cycles 0 to 7
-meas tran edge2 when v(clk)=vhalf rise=3
-meas tran edge3 when v(clk)=vhalf rise=4
-meas tran edge4 when v(clk)=vhalf rise=5
-meas tran edge5 when v(clk)=vhalf rise=6
-meas tran edge6 when v(clk)=vhalf rise=7
+* rising edges of CLK at the pin, cycles 2 to 6
+meas tran edge2 when v(clk)=vhalf rise=1 from=14.5n
+meas tran edge3 when v(clk)=vhalf rise=1 from=20.5n
+meas tran edge4 when v(clk)=vhalf rise=1 from=26.5n
+meas tran edge5 when v(clk)=vhalf rise=1 from=34.5n
+meas tran edge6 when v(clk)=vhalf rise=1 from=42.5n
 
 * RD after each cycle
-meas tran rd0c1 find v(rd0) at=8.9n
-meas tran rd0c2 find v(rd0) at=14.9n
-meas tran rd0c3 find v(rd0) at=20.9n
-meas tran rd0c4 find v(rd0) at=26.9n
-meas tran rd0c5 find v(rd0) at=34.9n
-meas tran rd0c6 find v(rd0) at=42.9n
-meas tran rd1c1 find v(rd1) at=8.9n
-meas tran rd1c2 find v(rd1) at=14.9n
-meas tran rd1c3 find v(rd1) at=20.9n
-meas tran rd1c4 find v(rd1) at=26.9n
-meas tran rd1c5 find v(rd1) at=34.9n
-meas tran rd1c6 find v(rd1) at=42.9n
+meas tran rd0c1 find v(rd0) at=14.9n
+meas tran rd0c2 find v(rd0) at=20.9n
+meas tran rd0c3 find v(rd0) at=26.9n
+meas tran rd0c4 find v(rd0) at=34.9n
+meas tran rd0c5 find v(rd0) at=42.9n
+meas tran rd0c6 find v(rd0) at=50.9n
+meas tran rd1c1 find v(rd1) at=14.9n
+meas tran rd1c2 find v(rd1) at=20.9n
+meas tran rd1c3 find v(rd1) at=26.9n
+meas tran rd1c4 find v(rd1) at=34.9n
+meas tran rd1c5 find v(rd1) at=42.9n
+meas tran rd1c6 find v(rd1) at=50.9n
 
 * expected: port 0 reads 1 0 1 0 1 0, port 1 reads 0, holds, reads 1, holds twice, reads 0
 let high = vhigh
 let low = vlow
 let read_errors = 0
-if rd0c1 < high
+if rd0c1 lt high
   let read_errors = read_errors + 1
 end
-if rd0c2 > low
+if rd0c2 gt low
   let read_errors = read_errors + 1
 end
-if rd0c3 < high
+if rd0c3 lt high
   let read_errors = read_errors + 1
 end
-if rd0c4 > low
+if rd0c4 gt low
   let read_errors = read_errors + 1
 end
-if rd0c5 < high
+if rd0c5 lt high
   let read_errors = read_errors + 1
 end
-if rd0c6 > low
+if rd0c6 gt low
   let read_errors = read_errors + 1
 end
-if rd1c1 > low
+if rd1c1 gt low
   let read_errors = read_errors + 1
 end
-if rd1c2 > low
+if rd1c2 gt low
   let read_errors = read_errors + 1
 end
-if rd1c3 < high
+if rd1c3 lt high
   let read_errors = read_errors + 1
 end
-if rd1c4 < high
+if rd1c4 lt high
   let read_errors = read_errors + 1
 end
-if rd1c5 < high
+if rd1c5 lt high
   let read_errors = read_errors + 1
 end
-if rd1c6 > low
+if rd1c6 gt low
   let read_errors = read_errors + 1
 end
 echo "read_errors = $&read_errors"

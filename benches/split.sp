@@ -117,15 +117,25 @@ XCRD1 RD1 0 cparasitic C=12f
 .ic v(xbit15.q)={vdd} v(xbit15.qb)=0 v(xbit15.cq[0])=0 v(xbit15.cqb[0])={vdd}
 .ic v(xbit14.q)=0 v(xbit14.qb)={vdd} v(xbit14.cq[0])={vdd} v(xbit14.cqb[0])=0
 .ic v(xrest.q)={vdd} v(xrest.qb)=0 v(xrest.cq[0])=0 v(xrest.cqb[0])={vdd}
-.tran 5p 5n
+.tran 20p 5n
 
 .control
 set num_threads=1
 save pchb sae rbl0 rblb0 rbl1 rblb1
-let split_errors = 0
+
+* loop state lives in the constant plot, made before the first run
 let worst = vector(2)
 let mode_index = 0
-while mode_index < 2
+let polarity = 0
+let sign = 0
+let step = 0
+let steps = 0
+let start = 0
+let open_time = 0
+let sense_time = 0
+let smallest = 0
+let runs = 0
+while mode_index lt 2
   alterparam mode = $&mode_index
 
 * window from a run whose ripple edge falls after sense enable
@@ -135,24 +145,26 @@ while mode_index < 2
   run
   meas tran open when v(pchb)=vhalf rise=1 from=$&edge_clock
   meas tran sense when v(sae)=vhalf rise=1 from=$&edge_clock
+  let open_time = open
+  let sense_time = sense
   meas tran one_hi find v(rbl0) when v(sae)=vhalf rise=1 
   meas tran one_lo find v(rblb0) when v(sae)=vhalf rise=1
   meas tran zero_hi find v(rblb1) when v(sae)=vhalf rise=1
   meas tran zero_lo find v(rbl1) when v(sae)=vhalf rise=1
   let smallest = one_hi - one_lo
-  if zero_hi - zero_lo < smallest
+  if zero_hi - zero_lo lt smallest
     let smallest = zero_hi - zero_lo
   end
-  let steps = floor((sense - open) / 0.1n) + 1
+  let steps = floor((sense_time - open_time) / 0.1n) + 1
 
 * each edge polarity across the window
   let polarity = 0
-  while polarity < 2
+  while polarity lt 2
     let sign = 2 * polarity - 1
     alterparam rsign = $&sign
     let step = 0
-    while step < steps
-      let start = open + step * 0.1n - ripple_lead
+    while step lt steps
+      let start = open_time + step * 0.1n - ripple_lead
       alterparam rdelay = $&start
       reset
       run
@@ -160,10 +172,11 @@ while mode_index < 2
       meas tran one_lo find v(rblb0) when v(sae)=vhalf rise=1
       meas tran zero_hi find v(rblb1) when v(sae)=vhalf rise=1
       meas tran zero_lo find v(rbl1) when v(sae)=vhalf rise=1
-      if one_hi - one_lo < smallest
+      let runs = runs + 1
+      if one_hi - one_lo lt smallest
         let smallest = one_hi - one_lo
       end
-      if zero_hi - zero_lo < smallest
+      if zero_hi - zero_lo lt smallest
         let smallest = zero_hi - zero_lo
       end
       let step = step + 1
@@ -171,11 +184,17 @@ while mode_index < 2
     let polarity = polarity + 1
   end
   let worst[mode_index] = 1000 * smallest
-  echo "window_mode$&mode_index = $&open $&sense steps $&steps"
+  let window_ns = 1e9 * (sense_time - open_time)
+  if mode_index = 0
+    echo "window_fast_ns = $&window_ns"
+  else
+    echo "window_robust_ns = $&window_ns"
+  end
   let mode_index = mode_index + 1
 end
 let split_fast = worst[0]
 let split_robust = worst[1]
+echo "ripple_runs = $&runs"
 echo "split_fast_mv = $&split_fast"
 echo "split_robust_mv = $&split_robust"
 .endc

@@ -15,16 +15,19 @@
 Vdd VDD 0 {vdd}
 
 * stimulus through 50 ps bridges, 50 ohm and kit buffers
+* CLK gets a buffer strong enough for the slice's clock input, so its pin edge lines up
+* with the data pins' and each input's window holds at the pins.
 .subckt pin_driver in out VDD VSS
 Rsource in mid 50
 Xbuffer out mid VDD VSS sg13g2_buf_1
 .ends
 
-Astimulus [clk we0 wa0_3 wa0_2 wa0_1 wa0_0 wd0] stimulus
+Astimulus [d_clk d_we0 d_wa0_3 d_wa0_2 d_wa0_1 d_wa0_0 d_wd0] stimulus
 .model stimulus d_source(input_file="$ROOT/tests/cases/write.vec")
-Abridge [clk we0 wa0_3 wa0_2 wa0_1 wa0_0 wd0] [s_clk s_we0 s_wa0_3 s_wa0_2 s_wa0_1 s_wa0_0 s_wd0] bridge
+Abridge [d_clk d_we0 d_wa0_3 d_wa0_2 d_wa0_1 d_wa0_0 d_wd0] [s_clk s_we0 s_wa0_3 s_wa0_2 s_wa0_1 s_wa0_0 s_wd0] bridge
 .model bridge dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-Xpclk s_clk CLK VDD 0 pin_driver
+Rclk s_clk m_clk 50
+Xbclk CLK m_clk VDD 0 sg13g2_buf_8
 Xpwe0 s_we0 WE0 VDD 0 pin_driver
 Xpwa03 s_wa0_3 WA03 VDD 0 pin_driver
 Xpwa02 s_wa0_2 WA02 VDD 0 pin_driver
@@ -85,16 +88,16 @@ XCWBLB0 WBLB0 0 cparasitic C=32f
 Xdriver0 WDQ0 WEN0 WBL0 WBLB0 VDD 0 write_driver
 
 .ic v(xbit15.q)={vdd} v(xbit15.qb)=0
-.tran 10p 45n
+.tran 50p 45n
 
 .control
 set num_threads=1
 run
 
 * falling edges of CLK at the pin that capture writes 2, 3 and 5
-meas tran edge2 when v(clk)=vhalf fall=3
-meas tran edge3 when v(clk)=vhalf fall=4
-meas tran edge5 when v(clk)=vhalf fall=6
+meas tran edge2 when v(clk)=vhalf fall=1 from=17.5n
+meas tran edge3 when v(clk)=vhalf fall=1 from=23.5n
+meas tran edge5 when v(clk)=vhalf fall=1 from=35.5n
 
 * cell after each cycle: 0 1 0, held 0 while entry 14 is written, 1 1
 meas tran qc1 find v(xbit15.q) at=14.9n
@@ -104,22 +107,22 @@ meas tran qc4 find v(xbit15.q) at=32.9n
 meas tran qc5 find v(xbit15.q) at=38.9n
 meas tran qc6 find v(xbit15.q) at=44.9n
 let write_errors = 0
-if qc1 > vlow
+if qc1 gt vlow
   let write_errors = write_errors + 1
 end
-if qc2 < vhigh
+if qc2 lt vhigh
   let write_errors = write_errors + 1
 end
-if qc3 > vlow
+if qc3 gt vlow
   let write_errors = write_errors + 1
 end
-if qc4 > vlow
+if qc4 gt vlow
   let write_errors = write_errors + 1
 end
-if qc5 < vhigh
+if qc5 lt vhigh
   let write_errors = write_errors + 1
 end
-if qc6 < vhigh
+if qc6 lt vhigh
   let write_errors = write_errors + 1
 end
 echo "write_errors = $&write_errors"

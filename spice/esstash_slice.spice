@@ -28,8 +28,8 @@ XMR3 VSS RWL[3] VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={2*cells}
 XMR2 VSS RWL[2] VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={2*cells}
 XMR1 VSS RWL[1] VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={2*cells}
 XMR0 VSS RWL[0] VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={2*cells}
-XMW1 VSS WWL[1] VSS VSS sg13_lv_nmos w=WPASS l=0.13u ng=1 m={2*cells}
-XMW0 VSS WWL[0] VSS VSS sg13_lv_nmos w=WPASS l=0.13u ng=1 m={2*cells}
+XMW1 VSS WWL[1] VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m={2*cells}
+XMW0 VSS WWL[0] VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m={2*cells}
 .ends
 
 * bitlines of a column whose entries 0 to 14 are lumped
@@ -48,10 +48,10 @@ XMRB3 RBLB[3] VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={cells}
 XMRB2 RBLB[2] VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={cells}
 XMRB1 RBLB[1] VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={cells}
 XMRB0 RBLB[0] VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={cells}
-XMW1 WBL[1] VSS VSS VSS sg13_lv_nmos w=WPASS l=0.13u ng=1 m={cells}
-XMW0 WBL[0] VSS VSS VSS sg13_lv_nmos w=WPASS l=0.13u ng=1 m={cells}
-XMWB1 WBLB[1] VSS VSS VSS sg13_lv_nmos w=WPASS l=0.13u ng=1 m={cells}
-XMWB0 WBLB[0] VSS VSS VSS sg13_lv_nmos w=WPASS l=0.13u ng=1 m={cells}
+XMW1 WBL[1] VSS VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m={cells}
+XMW0 WBL[0] VSS VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m={cells}
+XMWB1 WBLB[1] VSS VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m={cells}
+XMWB0 WBLB[0] VSS VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m={cells}
 .ends
 
 * column periphery: six read ports and two write ports of one bit
