@@ -1,6 +1,6 @@
 * Esstash input register setup and hold at the slice pin, clock insertion included
 
-* CLK reaches its pin through a kit buffer as strong as the pattern bench's, D through
+* CLK reaches its pin through the kit buffer the other benches use, D through
 * the kit buffer that carries a controller output, and the register sits on the slice's
 * clock buffer with the other registers as its load. Each
 * limit is a binary search of 12 steps on the D edge, for rising and falling data; the
@@ -22,7 +22,7 @@ Vclk s_clk 0 PWL(0 0 1n 0 1.05n {vdd} 2n {vdd} 2.05n 0 3n 0 3.05n {vdd} 4n {vdd}
 Vd s_d 0 PWL(0 {first*vdd} {ta} {first*vdd} {ta+50p} {(1-first)*vdd} {tb} {(1-first)*vdd} {tb+50p} {first*vdd})
 Rclk s_clk m_clk 50
 Rd s_d m_d 50
-Xbclk CLK m_clk VDD 0 sg13g2_buf_4
+Xbclk CLK m_clk VDD 0 sg13g2_buf_8
 Xbd D m_d VDD 0 sg13g2_buf_1
 
 * register on the slice clock, the slice's other registers as load

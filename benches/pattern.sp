@@ -22,7 +22,7 @@ Rsupply VDDR VDD {supply_ohm}
 * clock through a kit buffer
 Vclk s_clk 0 PULSE(0 {vdd} {first_edge - 25p} 50p 50p {period/2 - 50p} {period})
 Rclk s_clk m_clk 50
-Xbclk clk m_clk VDD 0 sg13g2_buf_4
+Xbclk clk m_clk VDD 0 sg13g2_buf_8
 
 * controller and pattern in Icarus
 Aclock [clk] [d_clk] clock_bridge

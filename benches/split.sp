@@ -12,7 +12,8 @@
 .param rdelay = 0.3n
 .param rsign = -1
 .csparam ripple_lead = {ripple_edge_ns*0.5n}
-.csparam edge_clock = 2n
+.param edge_clock = 2n
+.csparam edge_clock_c = {edge_clock}
 
 * supply with ripple behind 0.5 ohm
 Vdd VDDS 0 {vdd}
@@ -143,8 +144,8 @@ while mode_index lt 2
   alterparam rdelay = 4.5n
   reset
   run
-  meas tran open when v(pchb)=vhalf rise=1 from=$&edge_clock
-  meas tran sense when v(sae)=vhalf rise=1 from=$&edge_clock
+  meas tran open when v(pchb)=vhalf rise=1 from=$&edge_clock_c
+  meas tran sense when v(sae)=vhalf rise=1 from=$&edge_clock_c
   let open_time = open
   let sense_time = sense
   meas tran one_hi find v(rbl0) when v(sae)=vhalf rise=1 
