@@ -1,0 +1,96 @@
+Esstash datasheet
+=================
+
+Esstash is a register alias table slice for the rename stage of a 4-wide out-of-order
+core on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -20 to 105 C). It holds 16 entries
+of 6 bits with six differential read ports and two write ports. Every bit carries four
+checkpoint cells, so one allocate copies the whole map into a checkpoint and one restore
+copies it back in a single cycle. A controller (rtl/esstash_ctrl.sv) keeps checkpoint
+validity and age and drives the slice's enables.
+
+Every figure below is from the schematic with estimated wire loads. Nothing is drawn or
+extracted yet. The run that made each figure is named in the README's results table.
+
+Operation
+---------
+
+The rising edge of CLK captures the read, checkpoint and mode inputs. In the high phase
+the reads run and, when ALLOC is set, the map as it stands is copied into one checkpoint.
+The falling edge captures WE, WA and WD, and the writes run in the low phase. A read
+therefore returns the map left by the previous cycle's writes, and an allocate snapshots
+that same map. A restore cycle copies one checkpoint into all 96 main cells in the high
+phase and carries no read, write or allocate; the slice itself blocks them while
+RESTORING is set.
+
+Two rules follow for the rename stage, and the controller relies on both:
+
+* A branch that asks for a checkpoint must be the oldest instruction of its rename group.
+  The rename stage closes a group ahead of each such branch, so the snapshot holds the
+  mappings of every older instruction and none of the younger ones.
+* A branch that also writes a register (an indirect call writing its return address)
+  must have that write renamed in an earlier group than the one that carries its
+  alloc_req. Its own mapping then lies in the snapshot, and a restore of its tag, which
+  squashes only younger instructions, keeps it.
+
+MODE selects the sense timing in the cycle that captures it. In fast mode (0) four replica
+cells discharge the replica bitline and sense enable fires early; in robust mode (1) two
+do, and the split at sense enable is about twice as large.
+
+The controller registers re, alloc and restore at the edge that ends the request cycle,
+and we one edge later with WA and WD, so a group's reads, allocate and writes all fall
+in one slice cycle, two cycles after the request.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Dir
+     - Width
+     - Function
+   * - CLK
+     - in
+     - 1
+     - Rising edge captures RE, RA, ALLOC, RESTORE and MODE; falling edge captures WE,
+       WA and WD
+   * - MODE
+     - in
+     - 1
+     - 0 fast, 1 robust
+   * - RE, RA0 to RA5
+     - in
+     - 6, 4 each
+     - Read enables and addresses
+   * - RD0 to RD5
+     - out
+     - 6 each
+     - Read data, held until the port's next read
+   * - WE, WA0, WA1, WD0, WD1
+     - in
+     - 2, 4 each, 6 each
+     - Write enables, addresses and data
+   * - ALLOC, RESTORE
+     - in
+     - 4, 4
+     - One-hot checkpoint commands
+   * - VDD, VSS
+     -
+     -
+     - 1.08 to 1.32 V
+
+Every captured input must be valid from 0.3 ns before its capturing edge until that
+edge, measured at the pins. The input registers carry a short delay ahead of D so that
+hold at the pin, clock insertion included, is negative at every corner.
+
+Timing rules
+------------
+
+Read access runs from CLK rising at the pin (VDD/2) to RD at VDD/2. Write time runs from
+the capturing falling edge to the written storage node at 90 % of its new level, and
+allocate and restore times from CLK rising to the checkpoint or main node at 90 %. A
+time is only reported when the data is right. The limits are 2.5 ns for a fast read,
+4.0 ns for a robust read, and 2.0 ns for write, allocate and restore, at the worst corner.
+
+The planned cycle is 6 ns in fast mode and 8 ns in robust mode, with a 50 % duty cycle.
