@@ -93,11 +93,14 @@ XCWB0 WBLB[0] VSS cparasitic C=32f
 
 * clock distribution
 * The read, checkpoint and mode registers take the buffered clock, the write registers
-* its inverse, so WE, WA and WD are captured at CLK falling. Both drivers are x16 so
-* the register clocks have sharp edges, which keeps the 0.3 ns input window at ss.
+* its inverse, so WE, WA and WD are captured at CLK falling. Both end in x16 drivers so
+* the register clocks have sharp edges, which keeps the 0.3 ns input window at ss. The
+* inverse takes three stages, not one, so its insertion is no shorter than the buffered
+* clock's: with one stage the write registers missed the window at ss.
 .subckt esstash_clock CLK CLKR CLKF VDD VSS
 XCKR CLKR CLK VDD VSS sg13g2_buf_16
-XCKF CLKF CLK VDD VSS sg13g2_inv_16
+XCKN CLKN CLK VDD VSS sg13g2_inv_4
+XCKF CLKF CLKN VDD VSS sg13g2_buf_16
 XCCR CLKR VSS cparasitic C=60f
 XCCF CLKF VSS cparasitic C=40f
 .ends
