@@ -29,3 +29,51 @@ Controller write enable one cycle early
   captured at the falling edge before its own reads and allocate, so an allocate would
   have copied its own group's writes. we now passes one more register, with WA and WD,
   so the slice captures it at the falling edge of the group's own read cycle.
+
+Input register hold at the pin was positive
+  With the plan's clock buffer (sg13g2_buf_8 driving the 39 rising-edge registers) the
+  clock insertion was about 230 ps at tt, far more than the 60 to 100 ps the register
+  was sized for, and the in_reg bench measured a hold of +61 ps at the pin. A longer
+  delay ahead of D (two inverters at L = 0.45 um) made hold negative at every corner.
+
+Long-channel delay ahead of D filtered the 0.3 ns input window
+  The read, write and checkpoint benches drive each captured input valid only in the
+  0.3 ns before its edge. With the two long-channel inverters the window reached the
+  master latch as a slow, shrunken pulse, and at ss the master node (which drove a
+  2 um inverter through a 0.5 um gate) had not settled before the gate closed; the
+  registers took the value from outside the window. The delay is now four inverters
+  (three at L = 0.27 um and a strong last one), the master has a 1 um gate and a light
+  inverter, and the clock drivers are x16 so the register clocks have sharp edges. A
+  window case was added to the in_reg bench as the row in_reg_window.
+
+Write registers missed the input window at ss
+  The falling-edge registers took CLK through a single sg13g2_inv_16, one stage shorter
+  than the buffered clock of the rising-edge registers, so their insertion was shorter
+  and at ss WD was taken from after the window. The inverted clock now runs through an
+  sg13g2_inv_4 and an sg13g2_buf_16, so its insertion is a little longer than the
+  buffered clock's.
+
+Restore misses 2 ns at ss
+  The checkpoint bench at ss measured 2.03 ns from CLK to the restored main node at 90 %,
+  against 2.0 ns. The plan gave 0.25 ns to drive a checkpoint line and 0.4 ns to flip the
+  cell; at ss the line takes 0.46 ns from CKEN to 50 % (220 fF of wire and 96 restore
+  pairs of 2 x 0.8 um gates), and the cell takes about 0.9 ns, of which the last 0.4 ns
+  is the opposite node rising through the 0.4 um main pull-up after the restore pair has
+  pulled its side down. The register's clock-to-Q (0.30 ns) and CKEN's start (0.20 ns
+  after it) make up the rest. Upsizing the line driver's last stage from 16/40 um to
+  24/60 um gained 34 ps. Three cell sizings were tried. A 0.55 um pull-up alone cut the
+  restore margin under mismatch at sf, 1.01 V to 2.5 sigma (102 mV mean, 40 mV sigma),
+  so the restore data devices had to grow with it. A 0.5 um pull-up with 1.2 um restore
+  data devices gave 2.015 ns at ss (allocate 1.78 ns), and a 0.6 um pull-up with 1.5 um
+  devices gave 2.022 ns (allocate 1.82 ns), both with the restore margin above 14
+  sigma. None closes the row, so the cell is back at its first sizing and the row is
+  listed as open. The next step is on the line:
+  drive RESTORE straight from the registered command, without waiting for CKEN, and
+  split the comb so each driver sees half of it.
+
+Bitline faster than the plan's sensing budget
+  One read stack discharges a bitline at about 2.2 mV/ps at tt, so VDD/8 develops in
+  about 70 ps, shorter than any path from the replica trip to sense enable. The replica
+  wordline is driven from the wordline-enable pre-driver to win back the decoder's two
+  stages, but the split at sense enable is still 1.3 to 2 times the VDD/8 and VDD/4
+  targets. The access time pays for it; the split rows gain margin.
