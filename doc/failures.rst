@@ -77,3 +77,14 @@ Bitline faster than the plan's sensing budget
   wordline is driven from the wordline-enable pre-driver to win back the decoder's two
   stages, but the split at sense enable is still 1.3 to 2 times the VDD/8 and VDD/4
   targets. The access time pays for it; the split rows gain margin.
+
+Pattern bench over its CPU budget
+  The plan budgeted the pattern bench at 30 minutes a corner and gave it a 45-minute
+  limit. The slice as built has about 6,700 MOS (61 input registers of 32 devices, eight
+  decoders of 200, 22 bit cells and 36 sense amplifiers make most of it), and ngspice
+  spends about 90 ms an iteration on it. A profile of the first 30 ns at tt took
+  4,881 iterations and 619 s, and the whole pattern at tt had not finished when the
+  45-minute limit stopped it. Looser tolerances (reltol 3e-3 and a 100 ps step limit)
+  saved only 16 % in the same profile, so the bench keeps the project's tolerances and
+  its limit is 90 minutes. Shrinking the input register towards the planned 20 devices
+  is the next saving.
