@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working
 concrete cases by hand. A second reading of the plan added cases R2-1 to R2-4. Each
 finding below is held by a test or a bench run; the last column says whether that run
-has been made on the current design, and where.
+has been made on the current design; the results are those of the README's table.
 
 .. list-table::
    :header-rows: 1
@@ -22,16 +22,17 @@ has been made on the current design, and where.
      - serious
      - A branch that asks for a checkpoint is the oldest instruction of its rename group.
        Stated in the datasheet and in the controller.
-     - Pattern: cycle 5 writes entry 15 and allocates; a later restore of that tag and
-       a read of entry 15 expect the map from before the group.
-     - see README
+     - Pattern: slice cycle 5 writes entry 15 and allocates tag 0; the restore of tag 0
+       in cycle 16 and the read of entry 15 in cycle 17 expect the map from before the
+       group.
+     - yes, every corner, 0 errors
    * - DR2
      - An idle read port fires its sense amplifiers on a zero split and changes RD.
      - serious
      - The port's registered RE (EN) gates SAE inside sense_amp.
      - Read bench: port 1 alternates reads and idle cycles while port 0 reads, and RD1
        must hold. The pattern checker compares every RD in every cycle.
-     - see README
+     - yes, every corner
    * - DR3
      - Hold race at the slice inputs at ff: the controller's outputs arrive about 0.1 ns
        after the edge.
@@ -41,13 +42,13 @@ has been made on the current design, and where.
        at the corner.
      - in_reg bench (rows in_reg_hold and in_reg_setup); pattern bench with back-to-back
        allocates and a restore of the first tag.
-     - see README
+     - yes, every corner
    * - DR4
      - A write captured at CLK rising and launched in the low phase misses 2 ns.
      - serious
      - WE, WA and WD are captured at CLK falling, and the write row is timed from it.
      - Write bench, timed from the capturing falling edge, data checked.
-     - see README
+     - yes, every corner
    * - DR5
      - Two planted faults could not be caught by any row.
      - serious
@@ -59,15 +60,16 @@ has been made on the current design, and where.
      - The pattern bench's CPU time exceeded the deck limit.
      - moderate
      - 64 accesses in 16 cycles, minutes = 45, faults aimed at short benches.
-     - One signoff sim of pattern, split and read at ss, CPU times in the README.
-     - see README
+     - One signoff sim of pattern, split and read at ss, CPU times in the README. The
+       pattern bench needed more than the planned budget; its limit is now 90 minutes.
+     - yes
    * - DR7
      - A phase walk of the ripple misses the worst phase inside the development window.
      - moderate
      - The split bench sweeps the ripple edge across the window in 0.1 ns steps in each
        mode, with an allocate of opposite data in the read cycle.
      - Split bench. The comparison with a walked phase has not been run.
-     - see README
+     - sweep yes, every corner; comparison no
    * - DR8
      - An illegal request cancelled legal requests of the same cycle.
      - moderate
@@ -80,7 +82,7 @@ has been made on the current design, and where.
      - The ratio chain is sized at sf and fs, cold, at 1.01 V.
      - Rows write_low_supply, allocate_low_supply and restore_low_supply at sf and fs,
        1.01 V; row function at sf and fs.
-     - see README
+     - yes; restore misses at fs, 1.01 V
    * - R2-1
      - A branch that itself writes a register (an indirect call) and asks for a
        checkpoint: its own write lands after the snapshot, so a restore of its tag
@@ -88,27 +90,28 @@ has been made on the current design, and where.
      - serious
      - The rename stage must rename such a branch's write in an earlier group than the
        one that carries its alloc_req. Stated in the datasheet.
-     - Pattern: the write of an indirect call in the cycle before its allocate
-       survives the restore of its tag.
-     - see README
+     - Pattern: the write of entry 15 in slice cycle 5, the group before the allocate
+       of tag 1, is read back in cycle 12 after tag 1 is restored in cycle 11.
+     - yes, every corner, 0 errors
    * - R2-2
      - The ratioed bit cell is only simulated with nominal devices.
      - serious
      - Fixed-seed mismatch runs of write, allocate and restore on the bit cell at sf
        and fs, 1.01 V, holding each margin to 4.5 sigma.
-     - Not built yet; listed in signoff/pending.
-     - no
+     - Bitcell bench: write, allocate flip, allocate retention and restore margins, 30
+       seeds at sf and fs, 1.01 V; goals hold each mean to 4.5 sigma.
+     - yes, sf and fs
    * - R2-3
      - No bench measures the setup and hold that the controller is timed to.
      - serious
      - The read, write and checkpoint benches drive every captured input valid only in
        the 0.3 ns before its edge, with the opposite value outside.
      - Read, write and checkpoint benches at every corner.
-     - see README
+     - yes, every corner
    * - R2-4
      - The ripple sweep covers only one edge polarity.
      - moderate
      - The split bench places both a rising and a falling ripple edge across the window,
        from precharge release to sense enable, in each mode.
      - Split bench.
-     - see README
+     - yes, every corner
