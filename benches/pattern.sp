@@ -9,6 +9,9 @@
 .include $ROOT/spice/esstash_slice.spice
 .param period = 6.3n
 .param first_edge = 5n
+* sg13g2_dfrbpq_1 clock-to-Q at 1 fF from the fast, typical and slow Liberty. The deck
+* sees only the supply, so sf and fs (1.08 V, cold) take the slow value, which has no
+* Liberty of its own; the fast value at ff is the one that matters for hold.
 .param tcq = {vdd > 1.3 ? 106p : (vdd > 1.15 ? 156p : 242p)}
 .csparam period_c = {period}
 .csparam first_edge_c = {first_edge}

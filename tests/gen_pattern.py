@@ -387,6 +387,27 @@ def check_properties(result):
                 found = True
     assert found, "no write-and-allocate group read back after its restore"
 
+    # a branch's own write, renamed in the group before its allocate, survives the
+    # restore of its tag and is read back
+    found = False
+    for index, group in enumerate(cycles[1:], start=1):
+        restore = next_use(cycles, index, group.alloc) if group.alloc is not None else None
+        if restore is None or restore.restore != group.alloc:
+            continue
+        after = cycles[cycles.index(restore) + 1:]
+        for entry, data in cycles[index - 1].writes.values():
+            reader = next((c for c in after if entry in c.reads.values()), None)
+            if reader is None:
+                continue
+            between = after[:after.index(reader)]
+            if any(entry == e for c in between for e, _ in c.writes.values()):
+                continue
+            port = next(p for p, e in reader.reads.items() if e == entry)
+            _, value, check = reader.rd[port]
+            if all(value[b] == bits_of(data)[b] for b in range(BITS) if check[b]):
+                found = True
+    assert found, "no write of the group before an allocate read back after its restore"
+
     # a port that alternates reads and idle cycles while another reads
     alternates = False
     for port in range(READ_PORTS):
