@@ -367,46 +367,36 @@ def check_properties(result):
         for i, (a, b) in enumerate(zip(cycles, cycles[1:])))
 
     # a group that writes and allocates, restored later and read back with the old data
-    found = False
-    for index, group in enumerate(cycles):
-        restore = next_use(cycles, index, group.alloc) if group.alloc is not None else None
-        if restore is None or restore.restore != group.alloc:
-            continue
-        after = cycles[cycles.index(restore) + 1:]
-        for entry, data in group.writes.values():
-            reader = next((c for c in after if entry in c.reads.values()), None)
-            if reader is None:
+    def restored_reads(writes_of):
+        """(written bits, read value, check) of each write that writes_of(index, group)
+        names for an allocating group, read back after the restore of its tag with no
+        write to the entry in between."""
+        for index, group in enumerate(cycles):
+            restore = next_use(cycles, index, group.alloc) if group.alloc is not None else None
+            if restore is None or restore.restore != group.alloc:
                 continue
-            between = after[:after.index(reader)]
-            if any(entry == e for c in between for e, _ in c.writes.values()):
-                continue
-            port = next(p for p, e in reader.reads.items() if e == entry)
-            _, value, check = reader.rd[port]
-            written = bits_of(data)
-            if any(check[b] and value[b] != written[b] for b in range(BITS)):
-                found = True
-    assert found, "no write-and-allocate group read back after its restore"
+            after = cycles[cycles.index(restore) + 1:]
+            for entry, data in writes_of(index, group):
+                reader = next((c for c in after if entry in c.reads.values()), None)
+                if reader is None:
+                    continue
+                between = after[:after.index(reader)]
+                if any(entry == e for c in between for e, _ in c.writes.values()):
+                    continue
+                port = next(p for p, e in reader.reads.items() if e == entry)
+                _, value, check = reader.rd[port]
+                yield bits_of(data), value, check
+
+    assert any(any(check[b] and value[b] != written[b] for b in range(BITS))
+               for written, value, check in restored_reads(lambda i, g: g.writes.values())), \
+        "no write-and-allocate group read back after its restore"
 
     # a branch's own write, renamed in the group before its allocate, survives the
     # restore of its tag and is read back
-    found = False
-    for index, group in enumerate(cycles[1:], start=1):
-        restore = next_use(cycles, index, group.alloc) if group.alloc is not None else None
-        if restore is None or restore.restore != group.alloc:
-            continue
-        after = cycles[cycles.index(restore) + 1:]
-        for entry, data in cycles[index - 1].writes.values():
-            reader = next((c for c in after if entry in c.reads.values()), None)
-            if reader is None:
-                continue
-            between = after[:after.index(reader)]
-            if any(entry == e for c in between for e, _ in c.writes.values()):
-                continue
-            port = next(p for p, e in reader.reads.items() if e == entry)
-            _, value, check = reader.rd[port]
-            if all(value[b] == bits_of(data)[b] for b in range(BITS) if check[b]):
-                found = True
-    assert found, "no write of the group before an allocate read back after its restore"
+    assert any(all(value[b] == written[b] for b in range(BITS) if check[b])
+               for written, value, check in restored_reads(
+                   lambda i, g: cycles[i - 1].writes.values() if i else [])), \
+        "no write of the group before an allocate read back after its restore"
 
     # a port that alternates reads and idle cycles while another reads
     alternates = False
