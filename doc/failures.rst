@@ -2,6 +2,10 @@ Design failures
 ===============
 
 Each failure met while designing the slice, with its cause and the fix that went in.
+The first four were seen in column test decks (one full cell, lumped neighbours, the
+column periphery) that were run while the cells were sized and are not kept in the
+repository; the others come from the benches named in each note, run with
+`signoff sim` at the corner given.
 
 Bit cell pull-up too weak for write and restore at ss
   With a minimum 0.15 um main pull-up the write took 0.86 ns and the restore 1.07 ns at
@@ -22,13 +26,16 @@ Sense amplifier offset depended on the held RD value
 
 Sense amplifier offset sigma over budget
   With 0.3 um2 input devices the offset sigma over 20 seeds was 12.6 mV, over the 12 mV
-  budget. The input pair is 1.6 um by 0.3 um (0.48 um2).
+  budget. The input pair is 1.6 um by 0.3 um (0.48 um2), and the sa_offset bench gives
+  9.94 mV over its 40 seeds at tt.
 
 Controller write enable one cycle early
   With we registered at the same edge as re, alloc and restore, a group's writes were
   captured at the falling edge before its own reads and allocate, so an allocate would
   have copied its own group's writes. we now passes one more register, with WA and WD,
-  so the slice captures it at the falling edge of the group's own read cycle.
+  so the slice captures it at the falling edge of the group's own read cycle. This was
+  found in the pattern generator's reference model and in Icarus, before any slice
+  simulation.
 
 Input register hold at the pin was positive
   With the plan's clock buffer (sg13g2_buf_8 driving the 39 rising-edge registers) the
@@ -82,9 +89,17 @@ Pattern bench over its CPU budget
   The plan budgeted the pattern bench at 30 minutes a corner and gave it a 45-minute
   limit. The slice as built has about 6,700 MOS (61 input registers of 32 devices, eight
   decoders of 200, 22 bit cells and 36 sense amplifiers make most of it), and ngspice
-  spends about 90 ms an iteration on it. A profile of the first 30 ns at tt took
+  spends about 90 ms an iteration on it. A plain ngspice run of a copy of the deck cut to
+  its first 30 ns at tt took
   4,881 iterations and 619 s, and the whole pattern at tt had not finished when the
   45-minute limit stopped it. Looser tolerances (reltol 3e-3 and a 100 ps step limit)
   saved only 16 % in the same profile, so the bench keeps the project's tolerances and
   its limit is 90 minutes. Shrinking the input register towards the planned 20 devices
   is the next saving.
+
+Benches too slow at the planned tolerances
+  The first read bench ran with method=gear and reltol=1e-4. In plain ngspice runs of a
+  copy of its deck cut to 6 ns at tt, that took 240 s and 9,569 iterations; trapezoidal
+  integration with reltol=2e-3, vntol=1e-5 and a 50 ps step took 61 s for the same span, and the gear settings with reltol=1e-3 took
+  102 s. No bench has stopped with 'timestep too small' at the looser settings, so they
+  are the project's simulator options for every bench.
