@@ -53,10 +53,7 @@ Aout [d_re5 d_re4 d_re3 d_re2 d_re1 d_re0 d_ra0_3 d_ra0_2 d_ra0_1 d_ra0_0 d_ra1_
 .model out_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
 
 * slice pins through 50 ohm and kit buffers
-.subckt pin_driver in out VDD VSS
-Rsource in mid 50
-Xbuffer out mid VDD VSS sg13g2_buf_1
-.ends
+.include $ROOT/benches/pin_driver.spice
 Xpre5 a_re5 re5 VDD 0 pin_driver
 Xpre4 a_re4 re4 VDD 0 pin_driver
 Xpre3 a_re3 re3 VDD 0 pin_driver

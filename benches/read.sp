@@ -15,10 +15,7 @@ Vdd VDD 0 {vdd}
 * stimulus through 50 ps bridges, 50 ohm and kit buffers
 * CLK gets a buffer strong enough for the slice's clock input, so its pin edge lines up
 * with the data pins' and each input's window holds at the pins.
-.subckt pin_driver in out VDD VSS
-Rsource in mid 50
-Xbuffer out mid VDD VSS sg13g2_buf_1
-.ends
+.include $ROOT/benches/pin_driver.spice
 
 Astimulus [d_clk d_mode d_re0 d_re1 d_ra0_3 d_ra0_2 d_ra0_1 d_ra0_0 d_ra1_3 d_ra1_2 d_ra1_1 d_ra1_0] stimulus
 .model stimulus d_source(input_file="$ROOT/tests/cases/read.vec")

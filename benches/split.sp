@@ -22,10 +22,7 @@ Vripple VDDS VDDR PULSE({-rsign*ripple_vpp/2} {rsign*ripple_vpp/2} {rdelay}
 Rsupply VDDR VDD {supply_ohm}
 
 * stimulus through 50 ohm and kit buffers
-.subckt pin_driver in out VDD VSS
-Rsource in mid 50
-Xbuffer out mid VDD VSS sg13g2_buf_1
-.ends
+.include $ROOT/benches/pin_driver.spice
 Vclk s_clk 0 PWL(0 0 {edge_clock} 0 {edge_clock + 50p} {vdd})
 Vhigh s_high 0 {vdd}
 Vlow s_low 0 0

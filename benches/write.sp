@@ -17,10 +17,7 @@ Vdd VDD 0 {vdd}
 * stimulus through 50 ps bridges, 50 ohm and kit buffers
 * CLK gets a buffer strong enough for the slice's clock input, so its pin edge lines up
 * with the data pins' and each input's window holds at the pins.
-.subckt pin_driver in out VDD VSS
-Rsource in mid 50
-Xbuffer out mid VDD VSS sg13g2_buf_1
-.ends
+.include $ROOT/benches/pin_driver.spice
 
 Astimulus [d_clk d_we0 d_wa0_3 d_wa0_2 d_wa0_1 d_wa0_0 d_wd0] stimulus
 .model stimulus d_source(input_file="$ROOT/tests/cases/write.vec")
