@@ -6,12 +6,15 @@ PYTHON ?= python3
 
 CELLS := rat_bit precharge sense_amp write_driver in_reg row_decoder ckpt_driver timing
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl cases sim test pytest signoff clean
+.PHONY: all netlists layout rtl cases sim test pytest signoff clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 netlists: $(NETLISTS)
 
@@ -22,6 +25,16 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) --netlist_filename $(@F) $< > $@.log 2>&1
 	@if grep -q 'IS MISSING' $@; then echo "$@: missing symbols"; rm -f $@; exit 1; fi
 	@test -s $@
+
+# each cell is drawn in a folder of its own, because Magic's generated subcells
+# must not meet a stale .mag of another run
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$*.d && mkdir -p build/layout/$*.d
+	cd build/layout/$*.d && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > ../$*.log 2>&1
+	@test -s build/layout/$*.d/$*.gds || { echo "$@: Magic wrote no GDS, see build/layout/$*.log"; exit 1; }
+	cp build/layout/$*.d/$*.gds $@
 
 rtl: build/rtl/pattern_top.vvp
 
