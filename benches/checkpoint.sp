@@ -3,7 +3,8 @@
 * Cell A (entry 15, bit 5) starts with Q = 1 and checkpoints 0 1 0 1, and cell B
 * (entry 15, bit 4) with the complement. The sequence r0 r1 a0 r2 a1 r3 a2 r1 a3 changes
 * both cells at every step, so each checkpoint is allocated and restored once with each
-* value. The other 94 cells hang on the lines as one m = 94 cell with A's data.
+* value. A and B sit on the upper half comb with 46 more cells (one m = 46 cell with A's
+* data), and the lower half comb carries 48.
 
 .include $ROOT/spice/esstash_slice.spice
 .csparam vhalf = {vdd/2}
@@ -48,14 +49,23 @@ Xtiming CLKR 0 RESTORING WLEN SAE PCHB CKEN WWEN VDD 0 timing
 XCSAE SAE 0 cparasitic C=80f
 XCPCHB PCHB 0 cparasitic C=80f
 Xckpt AI3 AI2 AI1 AI0 RI3 RI2 RI1 RI0 CKEN AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L RESTORING VDD 0 ckpt_driver
-XCAL3 AL3L 0 cparasitic C=220f
-XCAL2 AL2L 0 cparasitic C=220f
-XCAL1 AL1L 0 cparasitic C=220f
-XCAL0 AL0L 0 cparasitic C=220f
-XCRS3 RS3L 0 cparasitic C=220f
-XCRS2 RS2L 0 cparasitic C=220f
-XCRS1 RS1L 0 cparasitic C=220f
-XCRS0 RS0L 0 cparasitic C=220f
+Xckptlo AI3 AI2 AI1 AI0 RI3 RI2 RI1 RI0 CKEN AL3LO AL2LO AL1LO AL0LO RS3LO RS2LO RS1LO RS0LO RESTORING VDD 0 ckpt_driver
+XCAL3L AL3L 0 cparasitic C=110f
+XCAL2L AL2L 0 cparasitic C=110f
+XCAL1L AL1L 0 cparasitic C=110f
+XCAL0L AL0L 0 cparasitic C=110f
+XCRS3L RS3L 0 cparasitic C=110f
+XCRS2L RS2L 0 cparasitic C=110f
+XCRS1L RS1L 0 cparasitic C=110f
+XCRS0L RS0L 0 cparasitic C=110f
+XCAL3LO AL3LO 0 cparasitic C=110f
+XCAL2LO AL2LO 0 cparasitic C=110f
+XCAL1LO AL1LO 0 cparasitic C=110f
+XCAL0LO AL0LO 0 cparasitic C=110f
+XCRS3LO RS3LO 0 cparasitic C=110f
+XCRS2LO RS2LO 0 cparasitic C=110f
+XCRS1LO RS1LO 0 cparasitic C=110f
+XCRS0LO RS0LO 0 cparasitic C=110f
 
 * cells, ports idle
 Xa 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
@@ -63,7 +73,9 @@ Xa 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD V
 Xb 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L VDD 0 rat_bit
 Xrest 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L VDD 0 rat_bit m=94
++ AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L VDD 0 rat_bit m=46
+Xlower 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ AL3LO AL2LO AL1LO AL0LO RS3LO RS2LO RS1LO RS0LO VDD 0 rat_bit m=48
 
 .ic v(xa.q)={vdd} v(xa.qb)=0
 + v(xa.cq[0])=0 v(xa.cqb[0])={vdd} v(xa.cq[1])={vdd} v(xa.cqb[1])=0
@@ -74,6 +86,9 @@ Xrest 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VD
 .ic v(xrest.q)={vdd} v(xrest.qb)=0
 + v(xrest.cq[0])=0 v(xrest.cqb[0])={vdd} v(xrest.cq[1])={vdd} v(xrest.cqb[1])=0
 + v(xrest.cq[2])=0 v(xrest.cqb[2])={vdd} v(xrest.cq[3])={vdd} v(xrest.cqb[3])=0
+.ic v(xlower.q)={vdd} v(xlower.qb)=0
++ v(xlower.cq[0])=0 v(xlower.cqb[0])={vdd} v(xlower.cq[1])={vdd} v(xlower.cqb[1])=0
++ v(xlower.cq[2])=0 v(xlower.cqb[2])={vdd} v(xlower.cq[3])={vdd} v(xlower.cqb[3])=0
 .tran 50p 69n
 
 .control

@@ -52,62 +52,12 @@ Xtiming CLKR MODEQ 0 WLEN SAE PCHB CKEN WWEN VDD 0 timing
 XCSAE SAE 0 cparasitic C=80f
 XCPCHB PCHB 0 cparasitic C=80f
 
-* decoders of ports 0 and 1
-Xdec0 RAQ03 RAQ02 RAQ01 RAQ00 REQ0 WLEN
-+ WL15P0 WL14P0 WL13P0 WL12P0 WL11P0 WL10P0 WL9P0 WL8P0 WL7P0 WL6P0 WL5P0 WL4P0 WL3P0 WL2P0 WL1P0 WL0P0
-+ VDD 0 row_decoder
-Xdec1 RAQ13 RAQ12 RAQ11 RAQ10 REQ1 WLEN
-+ WL15P1 WL14P1 WL13P1 WL12P1 WL11P1 WL10P1 WL9P1 WL8P1 WL7P1 WL6P1 WL5P1 WL4P1 WL3P1 WL2P1 WL1P1 WL0P1
-+ VDD 0 row_decoder
+* read path of ports 0 and 1, checkpoint lines idle
+.include $ROOT/benches/read_path.spice
+Xpath RAQ03 RAQ02 RAQ01 RAQ00 REQ0 RAQ13 RAQ12 RAQ11 RAQ10 REQ1 WLEN PCHB SAE
++ 0 0 0 0 0 0 0 0 RD0 RD1 VDD 0 esstash_read_path
 
-* wordline loads: rows 15 and 14 have bit 5 in full, the others are lumped
-Xrow15 0 0 0 0 WL15P1 WL15P0 0 0 0 esstash_row_load cells=5
-Xrow14 0 0 0 0 WL14P1 WL14P0 0 0 0 esstash_row_load cells=5
-Xrow13 0 0 0 0 WL13P1 WL13P0 0 0 0 esstash_row_load cells=6
-Xrow12 0 0 0 0 WL12P1 WL12P0 0 0 0 esstash_row_load cells=6
-Xrow11 0 0 0 0 WL11P1 WL11P0 0 0 0 esstash_row_load cells=6
-Xrow10 0 0 0 0 WL10P1 WL10P0 0 0 0 esstash_row_load cells=6
-Xrow9 0 0 0 0 WL9P1 WL9P0 0 0 0 esstash_row_load cells=6
-Xrow8 0 0 0 0 WL8P1 WL8P0 0 0 0 esstash_row_load cells=6
-Xrow7 0 0 0 0 WL7P1 WL7P0 0 0 0 esstash_row_load cells=6
-Xrow6 0 0 0 0 WL6P1 WL6P0 0 0 0 esstash_row_load cells=6
-Xrow5 0 0 0 0 WL5P1 WL5P0 0 0 0 esstash_row_load cells=6
-Xrow4 0 0 0 0 WL4P1 WL4P0 0 0 0 esstash_row_load cells=6
-Xrow3 0 0 0 0 WL3P1 WL3P0 0 0 0 esstash_row_load cells=6
-Xrow2 0 0 0 0 WL2P1 WL2P0 0 0 0 esstash_row_load cells=6
-Xrow1 0 0 0 0 WL1P1 WL1P0 0 0 0 esstash_row_load cells=6
-Xrow0 0 0 0 0 WL0P1 WL0P0 0 0 0 esstash_row_load cells=6
-
-* critical column, entries 15 and 14 in full, ports 2 to 5 idle
-Xbit15 0 0 0 0 WL15P1 WL15P0 0 0
-+ VDD VDD VDD VDD RBL1 RBL0 VDD VDD VDD VDD RBLB1 RBLB0
-+ VDD VDD VDD VDD 0 0 0 0 0 0 0 0 VDD 0 rat_bit
-Xbit14 0 0 0 0 WL14P1 WL14P0 0 0
-+ VDD VDD VDD VDD RBL1 RBL0 VDD VDD VDD VDD RBLB1 RBLB0
-+ VDD VDD VDD VDD 0 0 0 0 0 0 0 0 VDD 0 rat_bit
-Xcolumn VDD VDD VDD VDD RBL1 RBL0 VDD VDD VDD VDD RBLB1 RBLB0
-+ VDD VDD VDD VDD 0 esstash_column_load cells=14
-XCRBL0 RBL0 0 cparasitic C=32f
-XCRBLB0 RBLB0 0 cparasitic C=32f
-XCRBL1 RBL1 0 cparasitic C=32f
-XCRBLB1 RBLB1 0 cparasitic C=32f
-
-* column periphery of ports 0 and 1, the other 34 on SAE and PCHB as loads
-Xpc0 RBL0 RBLB0 PCHB VDD precharge
-Xpc1 RBL1 RBLB1 PCHB VDD precharge
-Xsa0 RBL0 RBLB0 SAE REQ0 RD0 VDD 0 sense_amp
-Xsa1 RBL1 RBLB1 SAE REQ1 RD1 VDD 0 sense_amp
-Xpcload IDLEBL IDLEBL PCHB VDD precharge m=34
-Xsaload IDLEBL IDLEBL SAE 0 IDLERD VDD 0 sense_amp m=34
-Ridle IDLEBL VDD 1
-
-* RD loads
-Xff0 FFQ0 0 RD0 VDD VDD 0 sg13g2_dfrbpq_1
-Xff1 FFQ1 0 RD1 VDD VDD 0 sg13g2_dfrbpq_1
-XCRD0 RD0 0 cparasitic C=10f
-XCRD1 RD1 0 cparasitic C=10f
-
-.ic v(xbit15.q)={vdd} v(xbit15.qb)=0 v(xbit14.q)=0 v(xbit14.qb)={vdd}
+.ic v(xpath.xbit15.q)={vdd} v(xpath.xbit15.qb)=0 v(xpath.xbit14.q)=0 v(xpath.xbit14.qb)={vdd}
 .tran 50p 57n
 
 .control

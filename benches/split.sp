@@ -49,77 +49,44 @@ Xtiming CLKR MODEQ RESTORING WLEN SAE PCHB CKEN WWEN VDD 0 timing
 XCSAE SAE 0 cparasitic C=80f
 XCPCHB PCHB 0 cparasitic C=80f
 Xckpt AI3 AI2 AI1 AI0 RI3 RI2 RI1 RI0 CKEN AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L RESTORING VDD 0 ckpt_driver
-XCAL3 AL3L 0 cparasitic C=220f
-XCAL2 AL2L 0 cparasitic C=220f
-XCAL1 AL1L 0 cparasitic C=220f
-XCAL0 AL0L 0 cparasitic C=220f
-XCRS3 RS3L 0 cparasitic C=220f
-XCRS2 RS2L 0 cparasitic C=220f
-XCRS1 RS1L 0 cparasitic C=220f
-XCRS0 RS0L 0 cparasitic C=220f
+Xckptlo AI3 AI2 AI1 AI0 RI3 RI2 RI1 RI0 CKEN AL3LO AL2LO AL1LO AL0LO RS3LO RS2LO RS1LO RS0LO RESTORING VDD 0 ckpt_driver
+XCAL3L AL3L 0 cparasitic C=110f
+XCAL2L AL2L 0 cparasitic C=110f
+XCAL1L AL1L 0 cparasitic C=110f
+XCAL0L AL0L 0 cparasitic C=110f
+XCRS3L RS3L 0 cparasitic C=110f
+XCRS2L RS2L 0 cparasitic C=110f
+XCRS1L RS1L 0 cparasitic C=110f
+XCRS0L RS0L 0 cparasitic C=110f
+XCAL3LO AL3LO 0 cparasitic C=110f
+XCAL2LO AL2LO 0 cparasitic C=110f
+XCAL1LO AL1LO 0 cparasitic C=110f
+XCAL0LO AL0LO 0 cparasitic C=110f
+XCRS3LO RS3LO 0 cparasitic C=110f
+XCRS2LO RS2LO 0 cparasitic C=110f
+XCRS1LO RS1LO 0 cparasitic C=110f
+XCRS0LO RS0LO 0 cparasitic C=110f
 
-* decoders of ports 0 and 1
-Xdec0 RAQ03 RAQ02 RAQ01 RAQ00 REQ0 WLEN
-+ WL15P0 WL14P0 WL13P0 WL12P0 WL11P0 WL10P0 WL9P0 WL8P0 WL7P0 WL6P0 WL5P0 WL4P0 WL3P0 WL2P0 WL1P0 WL0P0
-+ VDD 0 row_decoder
-Xdec1 RAQ13 RAQ12 RAQ11 RAQ10 REQ1 WLEN
-+ WL15P1 WL14P1 WL13P1 WL12P1 WL11P1 WL10P1 WL9P1 WL8P1 WL7P1 WL6P1 WL5P1 WL4P1 WL3P1 WL2P1 WL1P1 WL0P1
-+ VDD 0 row_decoder
-
-* wordline loads: rows 15 and 14 have bit 5 in full, the others are lumped
-Xrow15 0 0 0 0 WL15P1 WL15P0 0 0 0 esstash_row_load cells=5
-Xrow14 0 0 0 0 WL14P1 WL14P0 0 0 0 esstash_row_load cells=5
-Xrow13 0 0 0 0 WL13P1 WL13P0 0 0 0 esstash_row_load cells=6
-Xrow12 0 0 0 0 WL12P1 WL12P0 0 0 0 esstash_row_load cells=6
-Xrow11 0 0 0 0 WL11P1 WL11P0 0 0 0 esstash_row_load cells=6
-Xrow10 0 0 0 0 WL10P1 WL10P0 0 0 0 esstash_row_load cells=6
-Xrow9 0 0 0 0 WL9P1 WL9P0 0 0 0 esstash_row_load cells=6
-Xrow8 0 0 0 0 WL8P1 WL8P0 0 0 0 esstash_row_load cells=6
-Xrow7 0 0 0 0 WL7P1 WL7P0 0 0 0 esstash_row_load cells=6
-Xrow6 0 0 0 0 WL6P1 WL6P0 0 0 0 esstash_row_load cells=6
-Xrow5 0 0 0 0 WL5P1 WL5P0 0 0 0 esstash_row_load cells=6
-Xrow4 0 0 0 0 WL4P1 WL4P0 0 0 0 esstash_row_load cells=6
-Xrow3 0 0 0 0 WL3P1 WL3P0 0 0 0 esstash_row_load cells=6
-Xrow2 0 0 0 0 WL2P1 WL2P0 0 0 0 esstash_row_load cells=6
-Xrow1 0 0 0 0 WL1P1 WL1P0 0 0 0 esstash_row_load cells=6
-Xrow0 0 0 0 0 WL0P1 WL0P0 0 0 0 esstash_row_load cells=6
-
-* critical column, entries 15 and 14 in full, and the other 94 cells on the lines
-Xbit15 0 0 0 0 WL15P1 WL15P0 0 0
-+ VDD VDD VDD VDD RBL1 RBL0 VDD VDD VDD VDD RBLB1 RBLB0
-+ VDD VDD VDD VDD AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L VDD 0 rat_bit
-Xbit14 0 0 0 0 WL14P1 WL14P0 0 0
-+ VDD VDD VDD VDD RBL1 RBL0 VDD VDD VDD VDD RBLB1 RBLB0
-+ VDD VDD VDD VDD AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L VDD 0 rat_bit
+* read path of ports 0 and 1 on the upper half comb, with 46 more cells on it and 48 on
+* the lower half
+.include $ROOT/benches/read_path.spice
+Xpath RAQ03 RAQ02 RAQ01 RAQ00 REQ0 RAQ13 RAQ12 RAQ11 RAQ10 REQ1 WLEN PCHB SAE
++ AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L RD0 RD1 VDD 0 esstash_read_path
 Xrest 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L VDD 0 rat_bit m=94
-Xcolumn VDD VDD VDD VDD RBL1 RBL0 VDD VDD VDD VDD RBLB1 RBLB0
-+ VDD VDD VDD VDD 0 esstash_column_load cells=14
-XCRBL0 RBL0 0 cparasitic C=32f
-XCRBLB0 RBLB0 0 cparasitic C=32f
-XCRBL1 RBL1 0 cparasitic C=32f
-XCRBLB1 RBLB1 0 cparasitic C=32f
-
-* column periphery of ports 0 and 1, the other 34 on SAE and PCHB as loads
-Xpc0 RBL0 RBLB0 PCHB VDD precharge
-Xpc1 RBL1 RBLB1 PCHB VDD precharge
-Xsa0 RBL0 RBLB0 SAE REQ0 RD0 VDD 0 sense_amp
-Xsa1 RBL1 RBLB1 SAE REQ1 RD1 VDD 0 sense_amp
-Xpcload IDLEBL IDLEBL PCHB VDD precharge m=34
-Xsaload IDLEBL IDLEBL SAE 0 IDLERD VDD 0 sense_amp m=34
-Ridle IDLEBL VDD 1
-XCRD0 RD0 0 cparasitic C=12f
-XCRD1 RD1 0 cparasitic C=12f
++ AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L VDD 0 rat_bit m=46
+Xlower 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ AL3LO AL2LO AL1LO AL0LO RS3LO RS2LO RS1LO RS0LO VDD 0 rat_bit m=48
 
 * main data opposite to checkpoint 0 in every cell
-.ic v(xbit15.q)={vdd} v(xbit15.qb)=0 v(xbit15.cq[0])=0 v(xbit15.cqb[0])={vdd}
-.ic v(xbit14.q)=0 v(xbit14.qb)={vdd} v(xbit14.cq[0])={vdd} v(xbit14.cqb[0])=0
+.ic v(xpath.xbit15.q)={vdd} v(xpath.xbit15.qb)=0 v(xpath.xbit15.cq[0])=0 v(xpath.xbit15.cqb[0])={vdd}
+.ic v(xpath.xbit14.q)=0 v(xpath.xbit14.qb)={vdd} v(xpath.xbit14.cq[0])={vdd} v(xpath.xbit14.cqb[0])=0
 .ic v(xrest.q)={vdd} v(xrest.qb)=0 v(xrest.cq[0])=0 v(xrest.cqb[0])={vdd}
+.ic v(xlower.q)={vdd} v(xlower.qb)=0 v(xlower.cq[0])=0 v(xlower.cqb[0])={vdd}
 .tran 20p 5n
 
 .control
 set num_threads=1
-save pchb sae rbl0 rblb0 rbl1 rblb1
+save pchb sae xpath.rbl0 xpath.rblb0 xpath.rbl1 xpath.rblb1
 
 * loop state lives in the constant plot, made before the first run
 let worst = vector(2)
@@ -145,10 +112,10 @@ while mode_index lt 2
   meas tran sense when v(sae)=vhalf rise=1 from=$&edge_clock_c
   let open_time = open
   let sense_time = sense
-  meas tran one_hi find v(rbl0) when v(sae)=vhalf rise=1 
-  meas tran one_lo find v(rblb0) when v(sae)=vhalf rise=1
-  meas tran zero_hi find v(rblb1) when v(sae)=vhalf rise=1
-  meas tran zero_lo find v(rbl1) when v(sae)=vhalf rise=1
+  meas tran one_hi find v(xpath.rbl0) when v(sae)=vhalf rise=1 
+  meas tran one_lo find v(xpath.rblb0) when v(sae)=vhalf rise=1
+  meas tran zero_hi find v(xpath.rblb1) when v(sae)=vhalf rise=1
+  meas tran zero_lo find v(xpath.rbl1) when v(sae)=vhalf rise=1
   let smallest = one_hi - one_lo
   if zero_hi - zero_lo lt smallest
     let smallest = zero_hi - zero_lo
@@ -166,10 +133,10 @@ while mode_index lt 2
       alterparam rdelay = $&start
       reset
       run
-      meas tran one_hi find v(rbl0) when v(sae)=vhalf rise=1
-      meas tran one_lo find v(rblb0) when v(sae)=vhalf rise=1
-      meas tran zero_hi find v(rblb1) when v(sae)=vhalf rise=1
-      meas tran zero_lo find v(rbl1) when v(sae)=vhalf rise=1
+      meas tran one_hi find v(xpath.rbl0) when v(sae)=vhalf rise=1
+      meas tran one_lo find v(xpath.rblb0) when v(sae)=vhalf rise=1
+      meas tran zero_hi find v(xpath.rblb1) when v(sae)=vhalf rise=1
+      meas tran zero_lo find v(xpath.rbl1) when v(sae)=vhalf rise=1
       let runs = runs + 1
       if one_hi - one_lo lt smallest
         let smallest = one_hi - one_lo

@@ -2,8 +2,8 @@
 
 * Only entry 15 (all bits) and bit 5 (all entries) are full rat_bit cells. Every other
 * cell appears as the devices it hangs on a simulated line (lumped with m), and the 75
-* cells outside the critical row and column as one m = 75 rat_bit on the checkpoint
-* lines and the supply. Wire loads are the kit's cparasitic at 0.2 fF/um.
+* cells outside the critical row and column as two lumped rat_bit (m = 35 and 40), one on
+* each half of the checkpoint comb. Wire loads are the kit's cparasitic at 0.2 fF/um.
 
 * wordline wire, 80 um
 .subckt esstash_row_wire RWL[5] RWL[4] RWL[3] RWL[2] RWL[1] RWL[0] WWL[1] WWL[0] VSS
@@ -170,7 +170,9 @@ Xwdreg1 WD1[5] WD1[4] WD1[3] WD1[2] WD1[1] WD1[0] CLKF WDQ1[5] WDQ1[4] WDQ1[3] W
 
 * timing and checkpoint lines
 Xtiming CLKR MODEQ RESTORING WLEN SAE PCHB CKEN WWEN VDD VSS timing
-Xckpt AI[3] AI[2] AI[1] AI[0] RI[3] RI[2] RI[1] RI[0] CKEN ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] RESTORING VDD VSS ckpt_driver
+* one line driver a half comb, so each sees 48 cells; both drive RESTORING
+Xckpthi AI[3] AI[2] AI[1] AI[0] RI[3] RI[2] RI[1] RI[0] CKEN ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] RESTORING VDD VSS ckpt_driver
+Xckptlo AI[3] AI[2] AI[1] AI[0] RI[3] RI[2] RI[1] RI[0] CKEN ALLOCLO[3] ALLOCLO[2] ALLOCLO[1] ALLOCLO[0] RESTORELO[3] RESTORELO[2] RESTORELO[1] RESTORELO[0] RESTORING VDD VSS ckpt_driver
 XCSAE SAE VSS cparasitic C=80f
 XCPCHB PCHB VSS cparasitic C=80f
 
@@ -203,37 +205,37 @@ Xbit15_0 RWL15[5] RWL15[4] RWL15[3] RWL15[2] RWL15[1] RWL15[0]
 + RBL0[5] RBL0[4] RBL0[3] RBL0[2] RBL0[1] RBL0[0]
 + RBLB0[5] RBLB0[4] RBLB0[3] RBLB0[2] RBLB0[1] RBLB0[0]
 + WBL0[1] WBL0[0] WBLB0[1] WBLB0[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] VDD VSS rat_bit
 Xbit15_1 RWL15[5] RWL15[4] RWL15[3] RWL15[2] RWL15[1] RWL15[0]
 + WWL15[1] WWL15[0]
 + RBL1[5] RBL1[4] RBL1[3] RBL1[2] RBL1[1] RBL1[0]
 + RBLB1[5] RBLB1[4] RBLB1[3] RBLB1[2] RBLB1[1] RBLB1[0]
 + WBL1[1] WBL1[0] WBLB1[1] WBLB1[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] VDD VSS rat_bit
 Xbit15_2 RWL15[5] RWL15[4] RWL15[3] RWL15[2] RWL15[1] RWL15[0]
 + WWL15[1] WWL15[0]
 + RBL2[5] RBL2[4] RBL2[3] RBL2[2] RBL2[1] RBL2[0]
 + RBLB2[5] RBLB2[4] RBLB2[3] RBLB2[2] RBLB2[1] RBLB2[0]
 + WBL2[1] WBL2[0] WBLB2[1] WBLB2[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] VDD VSS rat_bit
 Xbit15_3 RWL15[5] RWL15[4] RWL15[3] RWL15[2] RWL15[1] RWL15[0]
 + WWL15[1] WWL15[0]
 + RBL3[5] RBL3[4] RBL3[3] RBL3[2] RBL3[1] RBL3[0]
 + RBLB3[5] RBLB3[4] RBLB3[3] RBLB3[2] RBLB3[1] RBLB3[0]
 + WBL3[1] WBL3[0] WBLB3[1] WBLB3[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] VDD VSS rat_bit
 Xbit15_4 RWL15[5] RWL15[4] RWL15[3] RWL15[2] RWL15[1] RWL15[0]
 + WWL15[1] WWL15[0]
 + RBL4[5] RBL4[4] RBL4[3] RBL4[2] RBL4[1] RBL4[0]
 + RBLB4[5] RBLB4[4] RBLB4[3] RBLB4[2] RBLB4[1] RBLB4[0]
 + WBL4[1] WBL4[0] WBLB4[1] WBLB4[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] VDD VSS rat_bit
 Xbit15_5 RWL15[5] RWL15[4] RWL15[3] RWL15[2] RWL15[1] RWL15[0]
 + WWL15[1] WWL15[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] VDD VSS rat_bit
 
 * critical column 5, entries 14 to 0
 Xbit14_5 RWL14[5] RWL14[4] RWL14[3] RWL14[2] RWL14[1] RWL14[0]
@@ -241,109 +243,122 @@ Xbit14_5 RWL14[5] RWL14[4] RWL14[3] RWL14[2] RWL14[1] RWL14[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] VDD VSS rat_bit
 Xbit13_5 RWL13[5] RWL13[4] RWL13[3] RWL13[2] RWL13[1] RWL13[0]
 + WWL13[1] WWL13[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] VDD VSS rat_bit
 Xbit12_5 RWL12[5] RWL12[4] RWL12[3] RWL12[2] RWL12[1] RWL12[0]
 + WWL12[1] WWL12[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] VDD VSS rat_bit
 Xbit11_5 RWL11[5] RWL11[4] RWL11[3] RWL11[2] RWL11[1] RWL11[0]
 + WWL11[1] WWL11[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] VDD VSS rat_bit
 Xbit10_5 RWL10[5] RWL10[4] RWL10[3] RWL10[2] RWL10[1] RWL10[0]
 + WWL10[1] WWL10[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] VDD VSS rat_bit
 Xbit9_5 RWL9[5] RWL9[4] RWL9[3] RWL9[2] RWL9[1] RWL9[0]
 + WWL9[1] WWL9[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] VDD VSS rat_bit
 Xbit8_5 RWL8[5] RWL8[4] RWL8[3] RWL8[2] RWL8[1] RWL8[0]
 + WWL8[1] WWL8[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] VDD VSS rat_bit
 Xbit7_5 RWL7[5] RWL7[4] RWL7[3] RWL7[2] RWL7[1] RWL7[0]
 + WWL7[1] WWL7[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCLO[3] ALLOCLO[2] ALLOCLO[1] ALLOCLO[0] RESTORELO[3] RESTORELO[2] RESTORELO[1] RESTORELO[0] VDD VSS rat_bit
 Xbit6_5 RWL6[5] RWL6[4] RWL6[3] RWL6[2] RWL6[1] RWL6[0]
 + WWL6[1] WWL6[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCLO[3] ALLOCLO[2] ALLOCLO[1] ALLOCLO[0] RESTORELO[3] RESTORELO[2] RESTORELO[1] RESTORELO[0] VDD VSS rat_bit
 Xbit5_5 RWL5[5] RWL5[4] RWL5[3] RWL5[2] RWL5[1] RWL5[0]
 + WWL5[1] WWL5[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCLO[3] ALLOCLO[2] ALLOCLO[1] ALLOCLO[0] RESTORELO[3] RESTORELO[2] RESTORELO[1] RESTORELO[0] VDD VSS rat_bit
 Xbit4_5 RWL4[5] RWL4[4] RWL4[3] RWL4[2] RWL4[1] RWL4[0]
 + WWL4[1] WWL4[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCLO[3] ALLOCLO[2] ALLOCLO[1] ALLOCLO[0] RESTORELO[3] RESTORELO[2] RESTORELO[1] RESTORELO[0] VDD VSS rat_bit
 Xbit3_5 RWL3[5] RWL3[4] RWL3[3] RWL3[2] RWL3[1] RWL3[0]
 + WWL3[1] WWL3[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCLO[3] ALLOCLO[2] ALLOCLO[1] ALLOCLO[0] RESTORELO[3] RESTORELO[2] RESTORELO[1] RESTORELO[0] VDD VSS rat_bit
 Xbit2_5 RWL2[5] RWL2[4] RWL2[3] RWL2[2] RWL2[1] RWL2[0]
 + WWL2[1] WWL2[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCLO[3] ALLOCLO[2] ALLOCLO[1] ALLOCLO[0] RESTORELO[3] RESTORELO[2] RESTORELO[1] RESTORELO[0] VDD VSS rat_bit
 Xbit1_5 RWL1[5] RWL1[4] RWL1[3] RWL1[2] RWL1[1] RWL1[0]
 + WWL1[1] WWL1[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCLO[3] ALLOCLO[2] ALLOCLO[1] ALLOCLO[0] RESTORELO[3] RESTORELO[2] RESTORELO[1] RESTORELO[0] VDD VSS rat_bit
 Xbit0_5 RWL0[5] RWL0[4] RWL0[3] RWL0[2] RWL0[1] RWL0[0]
 + WWL0[1] WWL0[0]
 + RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit
++ ALLOCLO[3] ALLOCLO[2] ALLOCLO[1] ALLOCLO[0] RESTORELO[3] RESTORELO[2] RESTORELO[1] RESTORELO[0] VDD VSS rat_bit
 
 
 * the other 75 cells on the checkpoint lines and the supply
-* Their ports are idle, so their wordlines sit at VSS and their bitlines at VDD.
-Xbitrest VSS VSS VSS VSS VSS VSS VSS VSS
+* Their ports are idle, so their wordlines sit at VSS and their bitlines at VDD. Rows 8 to
+* 15 hang 35 of them on the upper half comb, rows 0 to 7 hang 40 on the lower one.
+Xbitresthi VSS VSS VSS VSS VSS VSS VSS VSS
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + VDD VDD VDD VDD
-+ ALLOCL[3] ALLOCL[2] ALLOCL[1] ALLOCL[0] RESTOREL[3] RESTOREL[2] RESTOREL[1] RESTOREL[0] VDD VSS rat_bit m=75
++ ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] VDD VSS rat_bit m=35
+Xbitrestlo VSS VSS VSS VSS VSS VSS VSS VSS
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD VDD VDD VDD
++ ALLOCLO[3] ALLOCLO[2] ALLOCLO[1] ALLOCLO[0] RESTORELO[3] RESTORELO[2] RESTORELO[1] RESTORELO[0] VDD VSS rat_bit m=40
 
-* checkpoint line wire, 1.1 mm comb
-XCAL3 ALLOCL[3] VSS cparasitic C=220f
-XCAL2 ALLOCL[2] VSS cparasitic C=220f
-XCAL1 ALLOCL[1] VSS cparasitic C=220f
-XCAL0 ALLOCL[0] VSS cparasitic C=220f
-XCRS3 RESTOREL[3] VSS cparasitic C=220f
-XCRS2 RESTOREL[2] VSS cparasitic C=220f
-XCRS1 RESTOREL[1] VSS cparasitic C=220f
-XCRS0 RESTOREL[0] VSS cparasitic C=220f
+* checkpoint line wire, two half combs of 560 um (eight 60 um rows and 80 um of spine)
+XCALHI3 ALLOCHI[3] VSS cparasitic C=110f
+XCALHI2 ALLOCHI[2] VSS cparasitic C=110f
+XCALHI1 ALLOCHI[1] VSS cparasitic C=110f
+XCALHI0 ALLOCHI[0] VSS cparasitic C=110f
+XCRSHI3 RESTOREHI[3] VSS cparasitic C=110f
+XCRSHI2 RESTOREHI[2] VSS cparasitic C=110f
+XCRSHI1 RESTOREHI[1] VSS cparasitic C=110f
+XCRSHI0 RESTOREHI[0] VSS cparasitic C=110f
+XCALLO3 ALLOCLO[3] VSS cparasitic C=110f
+XCALLO2 ALLOCLO[2] VSS cparasitic C=110f
+XCALLO1 ALLOCLO[1] VSS cparasitic C=110f
+XCALLO0 ALLOCLO[0] VSS cparasitic C=110f
+XCRSLO3 RESTORELO[3] VSS cparasitic C=110f
+XCRSLO2 RESTORELO[2] VSS cparasitic C=110f
+XCRSLO1 RESTORELO[1] VSS cparasitic C=110f
+XCRSLO0 RESTORELO[0] VSS cparasitic C=110f
 
 * wordline wire and lumped cells
 Xrowwire15 RWL15[5] RWL15[4] RWL15[3] RWL15[2] RWL15[1] RWL15[0] WWL15[1] WWL15[0] VSS esstash_row_wire
