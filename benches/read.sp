@@ -8,6 +8,7 @@
 .csparam vhalf = {vdd/2}
 .csparam vlow = {0.3*vdd}
 .csparam vhigh = {0.7*vdd}
+.csparam v10 = {0.1*vdd}
 
 * supply
 Vdd VDD 0 {vdd}
@@ -142,9 +143,31 @@ let robust[1] = 1e9 * (rd5 - edge5)
 let robust[2] = 1e9 * (rd6 - edge6)
 let access_fast = vecmax(fast)
 let access_robust = vecmax(robust)
+
+* split at sense enable and latch resolution, the two fast-mode reads
+* A read of 0 pulls RBL0 and then the latch node SA low, a read of 1 RBLB0 and SAB.
+meas tran sae2 when v(sae)=vhalf rise=1 from=$&edge2
+meas tran sae3 when v(sae)=vhalf rise=1 from=$&edge3
+meas tran bl2 find v(xpath.rbl0) at=$&sae2
+meas tran blb2 find v(xpath.rblb0) at=$&sae2
+meas tran bl3 find v(xpath.rbl0) at=$&sae3
+meas tran blb3 find v(xpath.rblb0) at=$&sae3
+meas tran latch2 when v(xpath.xsa0.sa)=v10 fall=1 from=$&sae2
+meas tran latch3 when v(xpath.xsa0.sab)=v10 fall=1 from=$&sae3
+let split = vector(2)
+let split[0] = 1000 * (blb2 - bl2)
+let split[1] = 1000 * (bl3 - blb3)
+let resolve = vector(2)
+let resolve[0] = 1e9 * (latch2 - sae2)
+let resolve[1] = 1e9 * (latch3 - sae3)
+let split_sae_fast = vecmin(split)
+let sense_resolve = vecmax(resolve)
+
 if read_errors = 0
   echo "access_fast_ns = $&access_fast"
   echo "access_robust_ns = $&access_robust"
+  echo "split_sae_fast_mv = $&split_sae_fast"
+  echo "sense_resolve_ns = $&sense_resolve"
 end
 .endc
 .end

@@ -75,13 +75,13 @@ C {lab_pin.sym} 800 330 2 0 {name=l45 sig_type=std_logic lab=MODEB}
 C {lab_pin.sym} 760 360 0 0 {name=l46 sig_type=std_logic lab=MODE}
 C {lab_pin.sym} 800 390 2 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 360 2 0 {name=l48 sig_type=std_logic lab=VSS}
-T {D1: CLK plus two stages for the WLEN and CKEN start} -40 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MPD1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {D1: CLK plus two stages for the WLEN and CKEN start; D1B is strong because it drives the WLEN stack} -40 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MPD1A l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 2 0 {name=l49 sig_type=std_logic lab=D1B}
 C {lab_pin.sym} -20 720 0 0 {name=l50 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 20 690 2 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 720 2 0 {name=l52 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 720 0 0 {name=MND1A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 720 0 0 {name=MND1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 690 2 0 {name=l53 sig_type=std_logic lab=D1B}
 C {lab_pin.sym} 240 720 0 0 {name=l54 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 280 750 2 0 {name=l55 sig_type=std_logic lab=VSS}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 800 1230 2 0 {name=l109 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 760 1260 0 0 {name=l110 sig_type=std_logic lab=D2B}
 C {lab_pin.sym} 800 1290 2 0 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 1260 2 0 {name=l112 sig_type=std_logic lab=VSS}
-T {CKEN = D1 and not D2, buffered for eight ckpt_driver gates and 32 fF} -40 1420 0 0 0.25 0.25 {}
+T {CKEN = D1 and not D2, buffered for the sixteen ALLOC gates of both ckpt_driver halves and 32 fF} -40 1420 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=MPCE_0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1650 2 0 {name=l113 sig_type=std_logic lab=CKENP}
 C {lab_pin.sym} -20 1620 0 0 {name=l114 sig_type=std_logic lab=D1B}
@@ -249,18 +249,18 @@ C {lab_pin.sym} 280 2130 2 0 {name=l181 sig_type=std_logic lab=WWEN}
 C {lab_pin.sym} 240 2160 0 0 {name=l182 sig_type=std_logic lab=WWENB}
 C {lab_pin.sym} 280 2190 2 0 {name=l183 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 2160 2 0 {name=l184 sig_type=std_logic lab=VSS}
-T {WLEN = D1 until the replica trips, off while RESTORING; driver for six decoders (about 0.4 pF)} -40 2320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2520 0 0 {name=MPWL_0 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {WLEN = D1 until the replica trips, off while RESTORING; 9u in the PMOS stack for a sharp WLENP edge, then a driver for six decoders (about 0.4 pF)} -40 2320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2520 0 0 {name=MPWL_0 l=0.13u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2550 2 0 {name=l185 sig_type=std_logic lab=WLENP}
 C {lab_pin.sym} -20 2520 0 0 {name=l186 sig_type=std_logic lab=D1B}
 C {lab_pin.sym} 20 2490 2 0 {name=l187 sig_type=std_logic lab=wl_p0}
 C {lab_pin.sym} 20 2520 2 0 {name=l188 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 2520 0 0 {name=MPWL_1 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2520 0 0 {name=MPWL_1 l=0.13u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 2550 2 0 {name=l189 sig_type=std_logic lab=wl_p0}
 C {lab_pin.sym} 240 2520 0 0 {name=l190 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 280 2490 2 0 {name=l191 sig_type=std_logic lab=wl_p1}
 C {lab_pin.sym} 280 2520 2 0 {name=l192 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2520 0 0 {name=MPWL_2 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2520 0 0 {name=MPWL_2 l=0.13u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 2550 2 0 {name=l193 sig_type=std_logic lab=wl_p1}
 C {lab_pin.sym} 500 2520 0 0 {name=l194 sig_type=std_logic lab=RESTORING}
 C {lab_pin.sym} 540 2490 2 0 {name=l195 sig_type=std_logic lab=VDD}
