@@ -99,6 +99,9 @@ let start = 0
 let open_time = 0
 let sense_time = 0
 let smallest = 0
+let run_split = 0
+let worst_start = 0
+let worst_sign = 0
 let runs = 0
 while mode_index lt 2
   alterparam mode = $&mode_index
@@ -120,6 +123,8 @@ while mode_index lt 2
   if zero_hi - zero_lo lt smallest
     let smallest = zero_hi - zero_lo
   end
+  let worst_start = 4.5n
+  let worst_sign = -1
   let steps = floor((sense_time - open_time) / 0.1n) + 1
 
 * each edge polarity across the window
@@ -138,11 +143,14 @@ while mode_index lt 2
       meas tran zero_hi find v(xpath.rblb1) when v(sae)=vhalf rise=1
       meas tran zero_lo find v(xpath.rbl1) when v(sae)=vhalf rise=1
       let runs = runs + 1
-      if one_hi - one_lo lt smallest
-        let smallest = one_hi - one_lo
+      let run_split = one_hi - one_lo
+      if zero_hi - zero_lo lt run_split
+        let run_split = zero_hi - zero_lo
       end
-      if zero_hi - zero_lo lt smallest
-        let smallest = zero_hi - zero_lo
+      if run_split lt smallest
+        let smallest = run_split
+        let worst_start = start
+        let worst_sign = sign
       end
       let step = step + 1
     end
@@ -150,10 +158,15 @@ while mode_index lt 2
   end
   let worst[mode_index] = 1000 * smallest
   let window_ns = 1e9 * (sense_time - open_time)
+  let worst_edge_ns = 1e9 * worst_start
   if mode_index = 0
     echo "window_fast_ns = $&window_ns"
+    echo "worst_fast_edge_ns = $&worst_edge_ns"
+    echo "worst_fast_sign = $&worst_sign"
   else
     echo "window_robust_ns = $&window_ns"
+    echo "worst_robust_edge_ns = $&worst_edge_ns"
+    echo "worst_robust_sign = $&worst_sign"
   end
   let mode_index = mode_index + 1
 end
