@@ -27,7 +27,8 @@ Vclk s_clk 0 PWL(0 0 {edge_clock} 0 {edge_clock + 50p} {vdd})
 Vhigh s_high 0 {vdd}
 Vlow s_low 0 0
 Vmode s_mode 0 {mode*vdd}
-Xpclk s_clk CLK VDD 0 pin_driver
+Rclk s_clk m_clk 50
+Xbclk CLK m_clk VDD 0 sg13g2_buf_8
 Xpmode s_mode MODE VDD 0 pin_driver
 Xphigh s_high HIGH VDD 0 pin_driver
 Xplow s_low LOW VDD 0 pin_driver
@@ -76,6 +77,17 @@ Xrest 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VD
 + AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L VDD 0 rat_bit m=46
 Xlower 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + AL3LO AL2LO AL1LO AL0LO RS3LO RS2LO RS1LO RS0LO VDD 0 rat_bit m=48
+
+* registers start from a previous cycle's values
+* Left to the operating point, a register can come up holding a restore or robust mode,
+* and the cycle would not be a plain read. The previous addresses (0 and 1) are the
+* complements of this cycle's, so every predecoder switches, as in the read bench, and a
+* wordline that waits for its address is seen here too.
+.ic v(xra0.x3.s1)={vdd} v(xra0.x2.s1)={vdd} v(xra0.x1.s1)={vdd} v(xra0.x0.s1)={vdd}
+.ic v(xra1.x3.s1)={vdd} v(xra1.x2.s1)={vdd} v(xra1.x1.s1)={vdd} v(xra1.x0.s1)=0
+.ic v(xre0.s1)=0 v(xre1.s1)=0 v(xmode.s1)={vdd*(1-mode)}
+.ic v(xalloc.x3.s1)={vdd} v(xalloc.x2.s1)={vdd} v(xalloc.x1.s1)={vdd} v(xalloc.x0.s1)=0
+.ic v(xrestore.x3.s1)={vdd} v(xrestore.x2.s1)={vdd} v(xrestore.x1.s1)={vdd} v(xrestore.x0.s1)={vdd}
 
 * main data opposite to checkpoint 0 in every cell
 .ic v(xpath.xbit15.q)={vdd} v(xpath.xbit15.qb)=0 v(xpath.xbit15.cq[0])=0 v(xpath.xbit15.cqb[0])={vdd}
