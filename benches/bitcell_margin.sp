@@ -339,5 +339,12 @@ end
 if $failed_restore = 0
   echo "restore_margin = $restore_margin"
 end
+
+* the worst of the four, printed only when every fight solved
+let failed = $failed_write + $failed_allocate + $failed_restore
+if failed = 0
+  let worst = min(min($write_margin, $flip_margin), min($retention_margin, $restore_margin))
+  echo "worst_margin = $&worst"
+end
 .endc
 .end
