@@ -1,4 +1,4 @@
-"""Writes doc/layout_CELL.png for each drawn cell in build/layout (or the cells named)."""
+"""Generates doc/layout_CELL.png from build/layout/CELL.gds for every drawn cell, or the cells named."""
 
 import os
 import sys
@@ -7,31 +7,42 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
-# drawn layers worth seeing, bottom up; fill, marker and implant layers stay hidden
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (49, 0)}
+# IHP SG13G2 GDS layers, drawn bottom up: name, layer, colour, dither pattern
+LAYERS = [
+    ("NWell", 31, 0xc8c8c8, 1),
+    ("Activ", 1, 0x2ca02c, 2),
+    ("GatPoly", 5, 0xd62728, 2),
+    ("Cont", 6, 0x000000, 0),
+    ("Metal1", 8, 0x1f77b4, 3),
+    ("Via1", 19, 0x000000, 0),
+    ("Metal2", 10, 0x9467bd, 5),
+    ("Via2", 29, 0x000000, 0),
+    ("Metal3", 30, 0xff7f0e, 9),
+]
 
 
-def plot(gds, png, pixels=900):
+def plot(gds, png, pixels=1000):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(gds, True)
-    if os.path.exists(LYP):
-        view.load_layer_props(LYP)
-    it = view.begin_layers()
-    while not it.at_end():
-        node = it.current()
-        node.visible = (node.source_layer, node.source_datatype) in SHOWN
-        node.dither_pattern = 5 if node.source_layer in (8, 10, 30) else node.dither_pattern
-        it.next()
+    index = view.load_layout(gds, True)
+    view.clear_layers()
+    for name, layer, colour, dither in LAYERS:
+        node = lay.LayerProperties()
+        node.source = f"{layer}/0@{index + 1}"
+        node.name = name
+        node.fill_color = colour
+        node.frame_color = colour
+        node.dither_pattern = dither
+        view.insert_layer(view.end_layers(), node)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    top = view.cellview(index).layout().top_cell()
+    box = top.dbbox()
+    view.zoom_box(box.enlarged(0.2, 0.2))
     scale = pixels / max(box.width(), box.height())
-    view.save_image(png, int(box.width() * scale) + 20, int(box.height() * scale) + 20)
+    view.save_image(png, int(box.width() * scale), int(box.height() * scale))
 
 
 def main(cells):

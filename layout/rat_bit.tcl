@@ -140,15 +140,18 @@ foreach v {p t1 t2 n vss jog r rc a1 a2 ac qb qbb pm nm y_c2 y_r2 y_w2 y_ql y_qb
 # metal3 lines, each with the via column that reaches it
 set m3 {RWL[1] RWL[3] RWL[5] WWL[0] WWL[1] RWL[0] RWL[2] RWL[4]
         ALLOC[0] ALLOC[1] ALLOC[2] ALLOC[3] RESTORE[0] RESTORE[1] RESTORE[2] RESTORE[3]}
-# read lines stack up from the bottom rail; ALLOC and RESTORE lines start clear of
-# the read via columns below them and of the ALLOC columns in turn
+# read lines stack up from the bottom rail at the minimum pitch. ALLOC and RESTORE lines
+# run the length of the array, so they are spread over the rest of the height to cut
+# their coupling: ALLOC lines between the read via columns and the RESTORE contacts,
+# RESTORE lines from their contacts up to the top rail
 set i 0
 foreach line [lrange $m3 0 7] { set y3($line) [grid [expr {0.43 + 0.41 * $i}]]; incr i }
 set y_a0 [expr {max($y3(RWL\[4\]) + 0.41, $y_c1 + 0.455)}]
-set y_b0 [expr {max($y_a0 + 1.64, $ac + 0.455)}]
+set p_a [expr {($rc - 0.455 - $y_a0) / 3.0}]
+set p_r [expr {($height - 0.305 - $rc) / 3.0}]
 for {set j 0} {$j < 4} {incr j} {
-    set y3(ALLOC\[$j\]) [grid [expr {$y_a0 + 0.41 * $j}]]
-    set y3(RESTORE\[$j\]) [grid [expr {$y_b0 + 0.41 * $j}]]
+    set y3(ALLOC\[$j\]) [grid [expr {$y_a0 + $p_a * $j}]]
+    set y3(RESTORE\[$j\]) [grid [expr {$rc + $p_r * $j}]]
 }
 
 cellname rename (UNNAMED) rat_bit
