@@ -18,7 +18,7 @@ set width 12.2
 set s0 0.45           ;# left bitline of read port 0
 set ck_x0 1.41        ;# first checkpoint column
 set ck_pitch 2.55
-set main_x 11.1      ;# main latch centre
+set main_x 11.1        ;# main latch centre
 set ck_shift -0.45    ;# checkpoint via column relative to its column centre
 
 # helpers
@@ -135,15 +135,13 @@ foreach v {d_p d_t1 d_t2 d_pm d_t1m d_t2m d_n d_nm d_vss d_jog d_r d_rc d_a1 d_a
 foreach v {y_c2 y_r2 y_w2 y_ql y_qbl y_r1 y_w1 y_c1 y_rv} { set $v [grid [set $v]] }
 set y_jl [grid [expr {$qbb - 0.37}]]
 puts "rat_bit pitch $width $height"
-foreach v {p t1 t2 n vss jog r rc a1 a2 ac qb qbb pm nm y_c2 y_r2 y_w2 y_ql y_qbl y_r1 y_w1 y_c1 y_rv y_jl} { puts "  $v [set $v]" }
 
-# metal3 lines, each with the via column that reaches it
-set m3 {RWL[1] RWL[3] RWL[5] WWL[0] WWL[1] RWL[0] RWL[2] RWL[4]
-        ALLOC[0] ALLOC[1] ALLOC[2] ALLOC[3] RESTORE[0] RESTORE[1] RESTORE[2] RESTORE[3]}
-# read lines stack up from the bottom rail at the minimum pitch. ALLOC and RESTORE lines
+# metal3 lines: read lines stack up from the bottom rail at the minimum pitch. ALLOC and RESTORE lines
 # run the length of the array, so they are spread over the rest of the height to cut
 # their coupling: ALLOC lines between the read via columns and the RESTORE contacts,
 # RESTORE lines from their contacts up to the top rail
+set m3 {RWL[1] RWL[3] RWL[5] WWL[0] WWL[1] RWL[0] RWL[2] RWL[4]
+        ALLOC[0] ALLOC[1] ALLOC[2] ALLOC[3] RESTORE[0] RESTORE[1] RESTORE[2] RESTORE[3]}
 set i 0
 foreach line [lrange $m3 0 7] { set y3($line) [grid [expr {0.43 + 0.41 * $i}]]; incr i }
 set y_a0 [expr {max($y3(RWL\[4\]) + 0.41, $y_c1 + 0.455)}]
@@ -174,7 +172,7 @@ proc ckpt {k} {
     global p t1 t2 n vss jog r rc a1 a2 ac y3 height
     set c [expr {$ck_x0 + $ck_pitch * $k}]
     set m [expr {$k % 2 ? -1 : 1}]
-    # x at local offset u, measured towards the Q side's far end
+    # x of local offset u; positive u is the QB side of the column
     set X [list apply {{c m u} { expr {$c + $m * $u} }} $c $m]
     set op [off $w_cp $l_cp]
     set on [off $w_cn $l_cn]
@@ -188,7 +186,7 @@ proc ckpt {k} {
     fet n "MCN2\[$k\]" $w_cn $l_cn [{*}$X $on] $n
     foreach s {-1 1} {
         # gate from pull-up to pull-down, 0.2 wide inside both gates
-        set gx [{*}$X [expr {$s * ($op)}]]
+        set gx [{*}$X [expr {$s * $op}]]
         rect poly [expr {$gx - 0.1}] [expr {$p - 0.1}] [expr {$gx + 0.1}] [expr {$n + 0.1}]
         # node bar from the pull-up drain to the pull-down drain
         set b1 [{*}$X [expr {$s * 0.70}]]
