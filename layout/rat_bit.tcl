@@ -14,7 +14,7 @@ set w_rs 0.8  ;# restore pair
 set l_mn 0.13 ;# every other length
 
 # cell pitch in x and the column plan (x only, so size changes move rows, not columns)
-set width 12.2
+set width 12.1
 set s0 0.45           ;# left bitline of read port 0
 set ck_x0 1.41        ;# first checkpoint column
 set ck_pitch 2.55
