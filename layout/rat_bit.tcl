@@ -128,7 +128,7 @@ set y_r1 [expr {$y_qbl + 0.22 + $w_rd / 2.0}]
 set y_w1 [expr {$y_qbl + 0.22 + $w_wr / 2.0}]
 set y_c1 [expr {max($y_r1 + $w_rd / 2.0 + 0.51, $y_w1 + $w_wr / 2.0 + 0.22)}]
 set y_rv [expr {$y_c1 + 0.41}]
-set height [grid [expr {ceil((max($y_rv + 0.365, $y_c1 + 0.85) + $d_qbb) * 100.0) / 100.0}]]
+set height [grid [expr {ceil(($y_rv + 0.365 + $d_qbb) * 100.0) / 100.0}]]
 foreach v {d_p d_t1 d_t2 d_pm d_t1m d_t2m d_n d_nm d_vss d_jog d_r d_rc d_a1 d_a2 d_ac d_qb d_qbb} {
     set [string range $v 2 end] [grid [expr {$height - [set $v]}]]
 }
@@ -328,9 +328,12 @@ foreach xj $jumpers {
 # main VSS runs down between the main Q and QB drops and jumps the QB bus
 m1 $xm $nm $xm $qb
 pcont $xm $qb h
-pcont $xm $y_jl h
+# it lands 0.25 to the right, clear of the write gate contacts below
+set x_jl [expr {$xm + 0.25}]
+pcont $x_jl $y_jl h
 po $xm $qb $xm $y_jl
-m1 $xm $y_jl $xm $y_rv
+rect poly [expr {$xm - 0.065}] [expr {$y_jl - 0.15}] $x_jl [expr {$y_jl + 0.15}]
+m1 $x_jl $y_jl $x_jl $y_rv
 
 # read ports: RBL RWL RA QB VSS Q RC RWL RBLB, row 1 above the Q/QB buses, row 2 below
 proc readport {i s y row} {
@@ -382,7 +385,7 @@ set x_qbs [expr {$s0 + 30 * $o_rd}]
 set x_wr [expr {$s0 + 9.49}]
 m1 $x_qs $y_ql [expr {$x_wr + 4 * $o_rd}] $y_ql
 m1 [expr {$s0 + 3 * $o_rd}] $y_qbl [expr {$x_wr + 2 * $o_rd}] $y_qbl
-m1 0 $y_rv $xm $y_rv
+m1 0 $y_rv [expr {$xm + 0.25}] $y_rv
 
 # write passes: WBLB0 WWL0 QB WWL1 WBLB1 in row 1, WBL0 WWL0 Q WWL1 WBL1 in row 2,
 # each gate led out to a via column that spans both rows
