@@ -40,10 +40,6 @@ Xbit14 VSS VSS VSS VSS WL14P1 WL14P0 VSS VSS
 + VDD VDD VDD VDD AL3 AL2 AL1 AL0 RS3 RS2 RS1 RS0 VDD VSS rat_bit
 Xcolumn VDD VDD VDD VDD RBL1 RBL0 VDD VDD VDD VDD RBLB1 RBLB0
 + VDD VDD VDD VDD VSS esstash_column_load cells=14
-XCRBL0 RBL0 VSS cparasitic C=32f
-XCRBLB0 RBLB0 VSS cparasitic C=32f
-XCRBL1 RBL1 VSS cparasitic C=32f
-XCRBLB1 RBLB1 VSS cparasitic C=32f
 
 * column periphery of ports 0 and 1, the other 34 on SAE and PCHB as loads
 Xpc0 RBL0 RBLB0 PCHB VDD precharge

@@ -80,8 +80,6 @@ Xbit15 0 0 0 0 0 0 0 WL15
 + VDD WBL0 VDD WBLB0 0 0 0 0 0 0 0 0 VDD 0 rat_bit
 Xcolumn VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + VDD WBL0 VDD WBLB0 0 esstash_column_load cells=15
-XCWBL0 WBL0 0 cparasitic C=32f
-XCWBLB0 WBLB0 0 cparasitic C=32f
 Xdriver0 WDQ0 WEN0 WBL0 WBLB0 VDD 0 write_driver
 
 .ic v(xbit15.q)={vdd} v(xbit15.qb)=0

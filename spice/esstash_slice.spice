@@ -3,25 +3,24 @@
 * Only entry 15 (all bits) and bit 5 (all entries) are full rat_bit cells. Every other
 * cell appears as the devices it hangs on a simulated line (lumped with m), and the 75
 * cells outside the critical row and column as two lumped rat_bit (m = 35 and 40), one on
-* each half of the checkpoint comb. Wire loads are the kit's cparasitic at 0.2 fF/um.
+* each half of the checkpoint comb. The full cells are the drawn bit cell's extraction and
+* carry their own wire, as do the two lumped cells on the checkpoint lines. A cell lumped
+* onto a wordline or bitline carries the line capacitance that the drawn cell (12.1 by
+* 9.74 um) adds to that line, as the kit's cparasitic: 6.0 fF on a read wordline, 7.8 fF
+* on a write wordline, 3.05 fF on a read bitline and 3.35 fF on a write bitline.
 
-* wordline wire, 80 um
-.subckt esstash_row_wire RWL[5] RWL[4] RWL[3] RWL[2] RWL[1] RWL[0] WWL[1] WWL[0] VSS
-XCR5 RWL[5] VSS cparasitic C=16f
-XCR4 RWL[4] VSS cparasitic C=16f
-XCR3 RWL[3] VSS cparasitic C=16f
-XCR2 RWL[2] VSS cparasitic C=16f
-XCR1 RWL[1] VSS cparasitic C=16f
-XCR0 RWL[0] VSS cparasitic C=16f
-XCW1 WWL[1] VSS cparasitic C=16f
-XCW0 WWL[0] VSS cparasitic C=16f
-.ends
-
-* wordlines of a row whose bits 0 to 4 are lumped (cells=6 for a row with none in full)
+* wordlines of a row, as the devices and wire of its lumped cells
 * Each lumped cell hangs two read access gates on each RWL and two write pass gates on
 * each WWL; tying drain and source to VSS gives the full channel capacitance when on.
 .subckt esstash_row_load RWL[5] RWL[4] RWL[3] RWL[2] RWL[1] RWL[0] WWL[1] WWL[0] VSS cells=5
-Xwire RWL[5] RWL[4] RWL[3] RWL[2] RWL[1] RWL[0] WWL[1] WWL[0] VSS esstash_row_wire
+XCR5 RWL[5] VSS cparasitic C={cells*6.0f}
+XCR4 RWL[4] VSS cparasitic C={cells*6.0f}
+XCR3 RWL[3] VSS cparasitic C={cells*6.0f}
+XCR2 RWL[2] VSS cparasitic C={cells*6.0f}
+XCR1 RWL[1] VSS cparasitic C={cells*6.0f}
+XCR0 RWL[0] VSS cparasitic C={cells*6.0f}
+XCW1 WWL[1] VSS cparasitic C={cells*7.8f}
+XCW0 WWL[0] VSS cparasitic C={cells*7.8f}
 XMR5 VSS RWL[5] VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={2*cells}
 XMR4 VSS RWL[4] VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={2*cells}
 XMR3 VSS RWL[3] VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={2*cells}
@@ -32,10 +31,26 @@ XMW1 VSS WWL[1] VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m={2*cells}
 XMW0 VSS WWL[0] VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m={2*cells}
 .ends
 
-* bitlines of a column whose entries 0 to 14 are lumped
+* bitlines of a column, as the devices and wire of its lumped cells
 * An unselected cell puts one off access drain on each read bitline and one off pass
 * drain on each write bitline.
 .subckt esstash_column_load RBL[5] RBL[4] RBL[3] RBL[2] RBL[1] RBL[0] RBLB[5] RBLB[4] RBLB[3] RBLB[2] RBLB[1] RBLB[0] WBL[1] WBL[0] WBLB[1] WBLB[0] VSS cells=15
+XCR5 RBL[5] VSS cparasitic C={cells*3.05f}
+XCR4 RBL[4] VSS cparasitic C={cells*3.05f}
+XCR3 RBL[3] VSS cparasitic C={cells*3.05f}
+XCR2 RBL[2] VSS cparasitic C={cells*3.05f}
+XCR1 RBL[1] VSS cparasitic C={cells*3.05f}
+XCR0 RBL[0] VSS cparasitic C={cells*3.05f}
+XCRB5 RBLB[5] VSS cparasitic C={cells*3.05f}
+XCRB4 RBLB[4] VSS cparasitic C={cells*3.05f}
+XCRB3 RBLB[3] VSS cparasitic C={cells*3.05f}
+XCRB2 RBLB[2] VSS cparasitic C={cells*3.05f}
+XCRB1 RBLB[1] VSS cparasitic C={cells*3.05f}
+XCRB0 RBLB[0] VSS cparasitic C={cells*3.05f}
+XCW1 WBL[1] VSS cparasitic C={cells*3.35f}
+XCW0 WBL[0] VSS cparasitic C={cells*3.35f}
+XCWB1 WBLB[1] VSS cparasitic C={cells*3.35f}
+XCWB0 WBLB[0] VSS cparasitic C={cells*3.35f}
 XMR5 RBL[5] VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={cells}
 XMR4 RBL[4] VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={cells}
 XMR3 RBL[3] VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={cells}
@@ -72,23 +87,6 @@ XSA0 RBL[0] RBLB[0] SAE REN[0] RD[0] VDD VSS sense_amp
 XWD1 D[1] WEN[1] WBL[1] WBLB[1] VDD VSS write_driver
 XWD0 D[0] WEN[0] WBL[0] WBLB[0] VDD VSS write_driver
 
-* bitline wire, 160 um
-XCR5 RBL[5] VSS cparasitic C=32f
-XCR4 RBL[4] VSS cparasitic C=32f
-XCR3 RBL[3] VSS cparasitic C=32f
-XCR2 RBL[2] VSS cparasitic C=32f
-XCR1 RBL[1] VSS cparasitic C=32f
-XCR0 RBL[0] VSS cparasitic C=32f
-XCRB5 RBLB[5] VSS cparasitic C=32f
-XCRB4 RBLB[4] VSS cparasitic C=32f
-XCRB3 RBLB[3] VSS cparasitic C=32f
-XCRB2 RBLB[2] VSS cparasitic C=32f
-XCRB1 RBLB[1] VSS cparasitic C=32f
-XCRB0 RBLB[0] VSS cparasitic C=32f
-XCW1 WBL[1] VSS cparasitic C=32f
-XCW0 WBL[0] VSS cparasitic C=32f
-XCWB1 WBLB[1] VSS cparasitic C=32f
-XCWB0 WBLB[0] VSS cparasitic C=32f
 .ends
 
 * clock distribution
@@ -171,8 +169,8 @@ Xwdreg1 WD1[5] WD1[4] WD1[3] WD1[2] WD1[1] WD1[0] CLKF WDQ1[5] WDQ1[4] WDQ1[3] W
 * timing and checkpoint lines
 Xtiming CLKR MODEQ RESTORING WLEN SAE PCHB CKEN WWEN VDD VSS timing
 * one line driver a half comb, so each sees 48 cells; both drive RESTORING
-Xckpthi AI[3] AI[2] AI[1] AI[0] RI[3] RI[2] RI[1] RI[0] CKEN ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] RESTORING VDD VSS ckpt_driver
-Xckptlo AI[3] AI[2] AI[1] AI[0] RI[3] RI[2] RI[1] RI[0] CKEN ALLOCLO[3] ALLOCLO[2] ALLOCLO[1] ALLOCLO[0] RESTORELO[3] RESTORELO[2] RESTORELO[1] RESTORELO[0] RESTORING VDD VSS ckpt_driver
+Xckpthi AI[3] AI[2] AI[1] AI[0] RI[3] RI[2] RI[1] RI[0] CKEN CLKR ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] RESTORING VDD VSS ckpt_driver
+Xckptlo AI[3] AI[2] AI[1] AI[0] RI[3] RI[2] RI[1] RI[0] CKEN CLKR ALLOCLO[3] ALLOCLO[2] ALLOCLO[1] ALLOCLO[0] RESTORELO[3] RESTORELO[2] RESTORELO[1] RESTORELO[0] RESTORING VDD VSS ckpt_driver
 XCSAE SAE VSS cparasitic C=80f
 XCPCHB PCHB VSS cparasitic C=80f
 
@@ -342,26 +340,27 @@ Xbitrestlo VSS VSS VSS VSS VSS VSS VSS VSS
 + VDD VDD VDD VDD
 + ALLOCLO[3] ALLOCLO[2] ALLOCLO[1] ALLOCLO[0] RESTORELO[3] RESTORELO[2] RESTORELO[1] RESTORELO[0] VDD VSS rat_bit m=40
 
-* checkpoint line wire, two half combs of 560 um (eight 60 um rows and 80 um of spine)
-XCALHI3 ALLOCHI[3] VSS cparasitic C=110f
-XCALHI2 ALLOCHI[2] VSS cparasitic C=110f
-XCALHI1 ALLOCHI[1] VSS cparasitic C=110f
-XCALHI0 ALLOCHI[0] VSS cparasitic C=110f
-XCRSHI3 RESTOREHI[3] VSS cparasitic C=110f
-XCRSHI2 RESTOREHI[2] VSS cparasitic C=110f
-XCRSHI1 RESTOREHI[1] VSS cparasitic C=110f
-XCRSHI0 RESTOREHI[0] VSS cparasitic C=110f
-XCALLO3 ALLOCLO[3] VSS cparasitic C=110f
-XCALLO2 ALLOCLO[2] VSS cparasitic C=110f
-XCALLO1 ALLOCLO[1] VSS cparasitic C=110f
-XCALLO0 ALLOCLO[0] VSS cparasitic C=110f
-XCRSLO3 RESTORELO[3] VSS cparasitic C=110f
-XCRSLO2 RESTORELO[2] VSS cparasitic C=110f
-XCRSLO1 RESTORELO[1] VSS cparasitic C=110f
-XCRSLO0 RESTORELO[0] VSS cparasitic C=110f
+* checkpoint line spine
+* The lumped cells on each half comb are the drawn cell, which carries its own line, so
+* only the 78 um of spine (eight rows of 9.74 um) on Metal3 at 0.2 fF/um is added.
+XCALHI3 ALLOCHI[3] VSS cparasitic C=16f
+XCALHI2 ALLOCHI[2] VSS cparasitic C=16f
+XCALHI1 ALLOCHI[1] VSS cparasitic C=16f
+XCALHI0 ALLOCHI[0] VSS cparasitic C=16f
+XCRSHI3 RESTOREHI[3] VSS cparasitic C=16f
+XCRSHI2 RESTOREHI[2] VSS cparasitic C=16f
+XCRSHI1 RESTOREHI[1] VSS cparasitic C=16f
+XCRSHI0 RESTOREHI[0] VSS cparasitic C=16f
+XCALLO3 ALLOCLO[3] VSS cparasitic C=16f
+XCALLO2 ALLOCLO[2] VSS cparasitic C=16f
+XCALLO1 ALLOCLO[1] VSS cparasitic C=16f
+XCALLO0 ALLOCLO[0] VSS cparasitic C=16f
+XCRSLO3 RESTORELO[3] VSS cparasitic C=16f
+XCRSLO2 RESTORELO[2] VSS cparasitic C=16f
+XCRSLO1 RESTORELO[1] VSS cparasitic C=16f
+XCRSLO0 RESTORELO[0] VSS cparasitic C=16f
 
-* wordline wire and lumped cells
-Xrowwire15 RWL15[5] RWL15[4] RWL15[3] RWL15[2] RWL15[1] RWL15[0] WWL15[1] WWL15[0] VSS esstash_row_wire
+* lumped cells on the wordlines
 Xrowload14 RWL14[5] RWL14[4] RWL14[3] RWL14[2] RWL14[1] RWL14[0] WWL14[1] WWL14[0] VSS esstash_row_load
 Xrowload13 RWL13[5] RWL13[4] RWL13[3] RWL13[2] RWL13[1] RWL13[0] WWL13[1] WWL13[0] VSS esstash_row_load
 Xrowload12 RWL12[5] RWL12[4] RWL12[3] RWL12[2] RWL12[1] RWL12[0] WWL12[1] WWL12[0] VSS esstash_row_load
