@@ -86,12 +86,12 @@ C {lab_pin.sym} 280 690 2 0 {name=l53 sig_type=std_logic lab=D1B}
 C {lab_pin.sym} 240 720 0 0 {name=l54 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 280 750 2 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 720 2 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 720 0 0 {name=MPD1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 720 0 0 {name=MPD1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 750 2 0 {name=l57 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 500 720 0 0 {name=l58 sig_type=std_logic lab=D1B}
 C {lab_pin.sym} 540 690 2 0 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 720 2 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 720 0 0 {name=MND1B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 720 0 0 {name=MND1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 690 2 0 {name=l61 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 760 720 0 0 {name=l62 sig_type=std_logic lab=D1B}
 C {lab_pin.sym} 800 750 2 0 {name=l63 sig_type=std_logic lab=VSS}
@@ -198,18 +198,18 @@ C {lab_pin.sym} 1840 1590 2 0 {name=l141 sig_type=std_logic lab=CKEN}
 C {lab_pin.sym} 1800 1620 0 0 {name=l142 sig_type=std_logic lab=CKENB}
 C {lab_pin.sym} 1840 1650 2 0 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 1620 2 0 {name=l144 sig_type=std_logic lab=VSS}
-T {WWEN = D2 and not D1 (after CLK falls), off while RESTORING} -40 1780 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=MPWW_0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {WWEN = D2 and not D1 (after CLK falls), off while RESTORING; 6u in the PMOS stack and a 2u D1 inverter for a sharp start} -40 1780 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=MPWW_0 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2010 2 0 {name=l145 sig_type=std_logic lab=WWENP}
 C {lab_pin.sym} -20 1980 0 0 {name=l146 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 20 1950 2 0 {name=l147 sig_type=std_logic lab=ww_p0}
 C {lab_pin.sym} 20 1980 2 0 {name=l148 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1980 0 0 {name=MPWW_1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1980 0 0 {name=MPWW_1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 2010 2 0 {name=l149 sig_type=std_logic lab=ww_p0}
 C {lab_pin.sym} 240 1980 0 0 {name=l150 sig_type=std_logic lab=D2B}
 C {lab_pin.sym} 280 1950 2 0 {name=l151 sig_type=std_logic lab=ww_p1}
 C {lab_pin.sym} 280 1980 2 0 {name=l152 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1980 0 0 {name=MPWW_2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1980 0 0 {name=MPWW_2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 2010 2 0 {name=l153 sig_type=std_logic lab=ww_p1}
 C {lab_pin.sym} 500 1980 0 0 {name=l154 sig_type=std_logic lab=RESTORING}
 C {lab_pin.sym} 540 1950 2 0 {name=l155 sig_type=std_logic lab=VDD}
