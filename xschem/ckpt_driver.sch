@@ -249,24 +249,24 @@ C {lab_pin.sym} 800 2670 2 0 {name=l181 sig_type=std_logic lab=ALLOC[3]}
 C {lab_pin.sym} 760 2700 0 0 {name=l182 sig_type=std_logic lab=ALB3}
 C {lab_pin.sym} 800 2730 2 0 {name=l183 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 2700 2 0 {name=l184 sig_type=std_logic lab=VSS}
-T {RESTORE = RI while CLK is high, so it needs no CKEN wait and stays off before the first clock; RI next to the output since it arrives last; NAND2 and a 16u inverter for the half comb} -40 2780 0 0 0.25 0.25 {}
+T {RESTORE = RI while CLK is high, so it needs no CKEN wait and stays off before the first clock; RI next to the output since it arrives last; a small NAND2 keeps the load on RI low (a larger one or a larger inverter was slower at ss)} -40 2780 0 0 0.25 0.25 {}
 T {RESTORE[0]} -40 2860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3060 0 0 {name=MPRX0_0 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3060 0 0 {name=MPRX0_0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3090 2 0 {name=l185 sig_type=std_logic lab=REB0}
 C {lab_pin.sym} -20 3060 0 0 {name=l186 sig_type=std_logic lab=RI[0]}
 C {lab_pin.sym} 20 3030 2 0 {name=l187 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 3060 2 0 {name=l188 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 3060 0 0 {name=MPRX0_1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3060 0 0 {name=MPRX0_1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 3090 2 0 {name=l189 sig_type=std_logic lab=REB0}
 C {lab_pin.sym} 240 3060 0 0 {name=l190 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 280 3030 2 0 {name=l191 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 3060 2 0 {name=l192 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3060 0 0 {name=MNRX0_0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3060 0 0 {name=MNRX0_0 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3030 2 0 {name=l193 sig_type=std_logic lab=REB0}
 C {lab_pin.sym} 500 3060 0 0 {name=l194 sig_type=std_logic lab=RI[0]}
 C {lab_pin.sym} 540 3090 2 0 {name=l195 sig_type=std_logic lab=rx0_n0}
 C {lab_pin.sym} 540 3060 2 0 {name=l196 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 3060 0 0 {name=MNRX0_1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3060 0 0 {name=MNRX0_1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 3030 2 0 {name=l197 sig_type=std_logic lab=rx0_n0}
 C {lab_pin.sym} 760 3060 0 0 {name=l198 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 800 3090 2 0 {name=l199 sig_type=std_logic lab=VSS}
@@ -282,22 +282,22 @@ C {lab_pin.sym} 1280 3060 0 0 {name=l206 sig_type=std_logic lab=REB0}
 C {lab_pin.sym} 1320 3090 2 0 {name=l207 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 3060 2 0 {name=l208 sig_type=std_logic lab=VSS}
 T {RESTORE[1]} -40 3220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3420 0 0 {name=MPRX1_0 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3420 0 0 {name=MPRX1_0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3450 2 0 {name=l209 sig_type=std_logic lab=REB1}
 C {lab_pin.sym} -20 3420 0 0 {name=l210 sig_type=std_logic lab=RI[1]}
 C {lab_pin.sym} 20 3390 2 0 {name=l211 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 3420 2 0 {name=l212 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 3420 0 0 {name=MPRX1_1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3420 0 0 {name=MPRX1_1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 3450 2 0 {name=l213 sig_type=std_logic lab=REB1}
 C {lab_pin.sym} 240 3420 0 0 {name=l214 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 280 3390 2 0 {name=l215 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 3420 2 0 {name=l216 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3420 0 0 {name=MNRX1_0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3420 0 0 {name=MNRX1_0 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3390 2 0 {name=l217 sig_type=std_logic lab=REB1}
 C {lab_pin.sym} 500 3420 0 0 {name=l218 sig_type=std_logic lab=RI[1]}
 C {lab_pin.sym} 540 3450 2 0 {name=l219 sig_type=std_logic lab=rx1_n0}
 C {lab_pin.sym} 540 3420 2 0 {name=l220 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 3420 0 0 {name=MNRX1_1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3420 0 0 {name=MNRX1_1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 3390 2 0 {name=l221 sig_type=std_logic lab=rx1_n0}
 C {lab_pin.sym} 760 3420 0 0 {name=l222 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 800 3450 2 0 {name=l223 sig_type=std_logic lab=VSS}
@@ -313,22 +313,22 @@ C {lab_pin.sym} 1280 3420 0 0 {name=l230 sig_type=std_logic lab=REB1}
 C {lab_pin.sym} 1320 3450 2 0 {name=l231 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 3420 2 0 {name=l232 sig_type=std_logic lab=VSS}
 T {RESTORE[2]} -40 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3780 0 0 {name=MPRX2_0 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3780 0 0 {name=MPRX2_0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3810 2 0 {name=l233 sig_type=std_logic lab=REB2}
 C {lab_pin.sym} -20 3780 0 0 {name=l234 sig_type=std_logic lab=RI[2]}
 C {lab_pin.sym} 20 3750 2 0 {name=l235 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 3780 2 0 {name=l236 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 3780 0 0 {name=MPRX2_1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3780 0 0 {name=MPRX2_1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 3810 2 0 {name=l237 sig_type=std_logic lab=REB2}
 C {lab_pin.sym} 240 3780 0 0 {name=l238 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 280 3750 2 0 {name=l239 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 3780 2 0 {name=l240 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3780 0 0 {name=MNRX2_0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3780 0 0 {name=MNRX2_0 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3750 2 0 {name=l241 sig_type=std_logic lab=REB2}
 C {lab_pin.sym} 500 3780 0 0 {name=l242 sig_type=std_logic lab=RI[2]}
 C {lab_pin.sym} 540 3810 2 0 {name=l243 sig_type=std_logic lab=rx2_n0}
 C {lab_pin.sym} 540 3780 2 0 {name=l244 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 3780 0 0 {name=MNRX2_1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3780 0 0 {name=MNRX2_1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 3750 2 0 {name=l245 sig_type=std_logic lab=rx2_n0}
 C {lab_pin.sym} 760 3780 0 0 {name=l246 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 800 3810 2 0 {name=l247 sig_type=std_logic lab=VSS}
@@ -344,22 +344,22 @@ C {lab_pin.sym} 1280 3780 0 0 {name=l254 sig_type=std_logic lab=REB2}
 C {lab_pin.sym} 1320 3810 2 0 {name=l255 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 3780 2 0 {name=l256 sig_type=std_logic lab=VSS}
 T {RESTORE[3]} -40 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4140 0 0 {name=MPRX3_0 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4140 0 0 {name=MPRX3_0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4170 2 0 {name=l257 sig_type=std_logic lab=REB3}
 C {lab_pin.sym} -20 4140 0 0 {name=l258 sig_type=std_logic lab=RI[3]}
 C {lab_pin.sym} 20 4110 2 0 {name=l259 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 4140 2 0 {name=l260 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 4140 0 0 {name=MPRX3_1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 4140 0 0 {name=MPRX3_1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 4170 2 0 {name=l261 sig_type=std_logic lab=REB3}
 C {lab_pin.sym} 240 4140 0 0 {name=l262 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 280 4110 2 0 {name=l263 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 4140 2 0 {name=l264 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 4140 0 0 {name=MNRX3_0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4140 0 0 {name=MNRX3_0 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 4110 2 0 {name=l265 sig_type=std_logic lab=REB3}
 C {lab_pin.sym} 500 4140 0 0 {name=l266 sig_type=std_logic lab=RI[3]}
 C {lab_pin.sym} 540 4170 2 0 {name=l267 sig_type=std_logic lab=rx3_n0}
 C {lab_pin.sym} 540 4140 2 0 {name=l268 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 4140 0 0 {name=MNRX3_1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 4140 0 0 {name=MNRX3_1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 4110 2 0 {name=l269 sig_type=std_logic lab=rx3_n0}
 C {lab_pin.sym} 760 4140 0 0 {name=l270 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 800 4170 2 0 {name=l271 sig_type=std_logic lab=VSS}
