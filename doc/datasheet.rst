@@ -32,6 +32,19 @@ Two rules follow for the rename stage, and the controller relies on both:
   alloc_req. Its own mapping then lies in the snapshot, and a restore of its tag, which
   squashes only younger instructions, keeps it.
 
+ALLOC and RESTORE must each be one-hot or zero, and never both set in one cycle. The
+controller builds them that way. Two RESTORE bits at once pull both sides of every main cell
+low, and the map is undefined afterwards. Two ALLOC bits copy the map into both
+checkpoints, which the controller's bookkeeping does not expect.
+
+A RESTORE line follows its registered command while CLK is high, so a restore starts as soon
+as the register has taken the command and ends at the falling edge. An ALLOC line is a pulse
+in the high phase. Each line is split into two half combs, rows 8 to 15 and rows 0 to 7,
+each with its own driver on the array's left edge. A restore rewrites the main cells through their
+gate-isolated restore pairs, so the checkpoint cells are never disturbed, and a second
+restore in the next cycle (a younger branch restored, then an older one) is correct: for a
+moment both lines are partly on, and the second one then holds for the rest of its cycle.
+
 MODE selects the sense timing in the cycle that captures it. In fast mode (0) four replica
 cells discharge the replica bitline and sense enable fires early; in robust mode (1) two
 do, and the split at sense enable is about twice as large.
