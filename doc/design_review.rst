@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working
-concrete cases by hand. A second reading of the plan added cases R2-1 to R2-4. Each
-finding below is held by a test or a bench run; the last column says whether that run
-has been made on the current design; the results are those of the README's table.
+concrete cases by hand. A second reading of the plan added cases R2-1 to R2-4. The first
+cut was then reviewed by reading its netlists and running its benches at ss and off their
+rows' conditions (RV1 to RV5), and the plan for the drawn core by a reviewer who worked its
+cases by hand (RV6 to RV10). Each finding below is held by a test or a bench run; the last
+column says whether that run has been made on the current design; the results are those of
+the README's table.
 
 .. list-table::
    :header-rows: 1
