@@ -1,28 +1,40 @@
-* sense amplifier input offset
-.param dv=0
+* Sense amplifier input offset, binary search with RD preset low and preset high
+
 .param vcm=0.075
 
 * supply
 VSUP vsup 0 {vdd}
 RSUP vsup VDD 0.5
 
-* bitlines, both lines start at VDD
+* bitlines with the column's precharge devices, both lines start at VDD
 XC1 BL 0 cparasitic C=45f
 XC2 BLB 0 cparasitic C=45f
+XMPBL BL PCHB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMPBLB BLB PCHB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMPEQ BL PCHB BLB VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 RBL bld BL 2k
 RBLB blbd BLB 2k
+RPCHB vpchb PCHB 100
+VPCHB vpchb 0 PWL(0 0 0.1n 0 0.15n {vdd} 0.9n {vdd} 0.95n 0 2.05n 0 2.1n {vdd})
 
-* The first read presets RD to 0 with a large split, the second one is the
-* measured read. Both lines move by vcm -+ dv/2, the common mode of a fast read.
-VBL bld 0 PWL(0 {vdd} 0.5n {vdd} 0.7n {vdd-0.3} 1.5n {vdd-0.3} 1.7n {vdd}
-+ 2.5n {vdd} 2.7n {vdd-vcm+dv/2})
-VBLB blbd 0 PWL(0 {vdd} 2.5n {vdd} 2.7n {vdd-vcm-dv/2})
+* The first read sets RD with a 300 mV split, low (preset 0, BL falls) or high
+* (preset 1, BLB falls). A 1.1 ns precharge then equalises the lines and lets the
+* latch nodes recover, so the preset leaves no split behind. In the measured read
+* both lines move by vcm -+ dv/2, the common mode of a fast read, and settle for
+* five bitline time constants. The control loop sets preset and dv on the two DC
+* sources, which needs no reset between runs.
+Vpreset preset 0 0
+Vdv dv 0 0
+Vfirst first 0 PWL(0 0 0.15n 0 0.3n 1 0.9n 1 1.05n 0)
+Vsecond second 0 PWL(0 0 1.9n 0 2.05n 1)
+Bbl bld 0 V = {vdd} - 0.3 * (1 - V(preset)) * V(first) - ({vcm} - V(dv) / 2) * V(second)
+Bblb blbd 0 V = {vdd} - 0.3 * V(preset) * V(first) - ({vcm} + V(dv) / 2) * V(second)
 
-* enable and sense enable, 50 ps edges
+* enable and sense enable, 50 ps edges, 0.3 ns pulses as from the timing block
 REN ven EN 100
 VEN ven 0 {vdd}
 RSAE vsae SAE 100
-VSAE vsae 0 PWL(0 0 1n 0 1.05n {vdd} 1.3n {vdd} 1.35n 0 3n 0 3.05n {vdd} 3.3n {vdd} 3.35n 0)
+VSAE vsae 0 PWL(0 0 0.5n 0 0.55n {vdd} 0.8n {vdd} 0.85n 0 2.5n 0 2.55n {vdd} 2.8n {vdd} 2.85n 0)
 
 Xsa BL BLB SAE EN RD VDD 0 sense_amp
 XC3 RD 0 cparasitic C=12f
@@ -31,56 +43,70 @@ XC3 RD 0 cparasitic C=12f
 .control
 set num_threads=1
 save v(RD) v(vsup)
-set low = -60
-set high = 60
-set failed = 0
-let step = 0
-while step lt 14
+let presetvalue = 0
+while presetvalue lt 2
+  alter vpreset dc = $&presetvalue
 
-* first the two ends, then halve the bracket
-  if step = 0
-    let dvtry = $high
-  else
-    if step = 1
-      let dvtry = $low
+* the two ends first, then ten halvings to a 0.12 mV bracket
+  let low = -60
+  let high = 60
+  let failed = 0
+  let step = 0
+  while step lt 12
+    if step = 0
+      let dvtry = high
     else
-      let dvtry = ($low + $high) / 2
+      if step = 1
+        let dvtry = low
+      else
+        let dvtry = (low + high) / 2
+      end
+    end
+    let dvvolt = dvtry / 1000
+    alter vdv dc = $&dvvolt
+    tran 20p 3.5n
+
+* a failed measure leaves -100
+    let before = -100
+    let after = -100
+    meas tran before find v(RD) at=2.45n
+    meas tran after find v(RD) at=3.45n
+    let supply = v(vsup)[0]
+    if before lt -50 | after lt -50
+      let failed = 1
+    end
+    if presetvalue = 0 & before gt 0.2 * supply
+      let failed = 1
+    end
+    if presetvalue = 1 & before lt 0.8 * supply
+      let failed = 1
+    end
+    let one = after gt 0.5 * supply
+    if step = 0 & one = 0
+      let failed = 1
+    end
+    if step = 1 & one = 1
+      let failed = 1
+    end
+    if step gt 1
+      if one
+        let high = dvtry
+      else
+        let low = dvtry
+      end
+    end
+    let step = step + 1
+  end
+
+  let offset = (low + high) / 2
+  if failed = 0
+    if presetvalue = 0
+      echo "offset_rd_low_mv = $&offset"
+    else
+      echo "offset_rd_high_mv = $&offset"
     end
   end
-  let dvvolt = dvtry / 1000
-  alterparam dv = $&dvvolt
-  reset
-  tran 5p 4.5n
-
-* preset must have left RD low, and a failed measure leaves -100
-  let preset = -100
-  let read = -100
-  meas tran preset find v(RD) at=2.4n
-  meas tran read find v(RD) at=4.4n
-  let supply = v(vsup)[0]
-  if preset lt -50 | read lt -50 | preset gt 0.2 * supply
-    set failed = 1
-  end
-  let one = read gt 0.5 * supply
-  if step = 0 & one = 0
-    set failed = 1
-  end
-  if step = 1 & one = 1
-    set failed = 1
-  end
-  if step gt 1
-    if one gt 0.5
-      set high = "$&dvtry"
-    else
-      set low = "$&dvtry"
-    end
-  end
-  let step = step + 1
-end
-
-if $failed = 0
-  let offset = ($low + $high) / 2
-  echo "offset_mv = $&offset"
+  let presetvalue = presetvalue + 1
 end
 .endc
 .end
