@@ -15,18 +15,18 @@ XMPEQ BL PCHB BLB VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 RBL bld BL 2k
 RBLB blbd BLB 2k
 RPCHB vpchb PCHB 100
-VPCHB vpchb 0 PWL(0 0 0.1n 0 0.15n {vdd} 0.9n {vdd} 0.95n 0 2.05n 0 2.1n {vdd})
+VPCHB vpchb 0 PWL(0 0 0.1n 0 0.15n {vdd} 0.9n {vdd} 0.95n 0 3.05n 0 3.1n {vdd})
 
 * The first read sets RD with a 300 mV split, low (preset 0, BL falls) or high
-* (preset 1, BLB falls). A 1.1 ns precharge then equalises the lines and lets the
-* latch nodes recover, so the preset leaves no split behind. In the measured read
-* both lines move by vcm -+ dv/2, the common mode of a fast read, and settle for
-* five bitline time constants. The control loop sets preset and dv on the two DC
-* sources, which needs no reset between runs.
+* (preset 1, BLB falls). The latch stays fired up to 0.8 ns after SAE falls, so the
+* precharge lasts 2.1 ns: a latch node still low from the preset would otherwise leave
+* a split of its own on the lines. In the measured read both lines move by vcm -+ dv/2,
+* the common mode of a fast read, and settle for five bitline time constants. The loop
+* sets preset and dv on two DC sources, which needs no reset between runs.
 Vpreset preset 0 0
 Vdv dv 0 0
 Vfirst first 0 PWL(0 0 0.15n 0 0.3n 1 0.9n 1 1.05n 0)
-Vsecond second 0 PWL(0 0 1.9n 0 2.05n 1)
+Vsecond second 0 PWL(0 0 2.9n 0 3.05n 1)
 Bbl bld 0 V = {vdd} - 0.3 * (1 - V(preset)) * V(first) - ({vcm} - V(dv) / 2) * V(second)
 Bblb blbd 0 V = {vdd} - 0.3 * V(preset) * V(first) - ({vcm} + V(dv) / 2) * V(second)
 
@@ -34,7 +34,7 @@ Bblb blbd 0 V = {vdd} - 0.3 * V(preset) * V(first) - ({vcm} + V(dv) / 2) * V(sec
 REN ven EN 100
 VEN ven 0 {vdd}
 RSAE vsae SAE 100
-VSAE vsae 0 PWL(0 0 0.5n 0 0.55n {vdd} 0.8n {vdd} 0.85n 0 2.5n 0 2.55n {vdd} 2.8n {vdd} 2.85n 0)
+VSAE vsae 0 PWL(0 0 0.5n 0 0.55n {vdd} 0.8n {vdd} 0.85n 0 3.5n 0 3.55n {vdd} 3.8n {vdd} 3.85n 0)
 
 Xsa BL BLB SAE EN RD VDD 0 sense_amp
 XC3 RD 0 cparasitic C=12f
@@ -64,13 +64,13 @@ while presetvalue lt 2
     end
     let dvvolt = dvtry / 1000
     alter vdv dc = $&dvvolt
-    tran 20p 3.5n
+    tran 40p 5n
 
-* a failed measure leaves -100
+* RD is read after the latch has let go; a failed measure leaves -100
     let before = -100
     let after = -100
-    meas tran before find v(RD) at=2.45n
-    meas tran after find v(RD) at=3.45n
+    meas tran before find v(RD) at=3.45n
+    meas tran after find v(RD) at=4.95n
     let supply = v(vsup)[0]
     if before lt -50 | after lt -50
       let failed = 1
