@@ -1,14 +1,14 @@
-# Sense amplifier layout: 21 gate columns between a VSS rail and a VDD rail
+# Sense amplifier layout: 22 gate columns between a VSS rail and a VDD rail
 
 # Each column has an NMOS finger on the bottom row and a PMOS finger on the top row.
 # Horizontal nets run on Metal2 in the channel between the rows and every drain reaches
 # its net on a Metal3 line straight above its strip. Gates are contacted in the channel
-# on their net's line. The fire gating sits in columns 0 to 2, the NOR latch and the RD
-# driver in columns 13 to 20.
+# on their net's line. The fire gating and the tail sit in columns 0 to 3, the NOR latch
+# and the RD driver in columns 14 to 21.
 #
-# Columns 3 to 12 hold everything on SA and SAB, mirrored about the middle with SA and
+# Columns 4 to 13 hold everything on SA and SAB, mirrored about the middle with SA and
 # SAB swapped, because a fraction of a femtofarad more on one latch node moves the offset
-# by millivolts. The latch pairs are common-centroid (1 2 2 1) in columns 6 to 9 with a
+# by millivolts. The latch pairs are common-centroid (1 2 2 1) in columns 7 to 10 with a
 # dummy finger at each end, and each drain strip has the other node's strip on one side
 # and its own gate on the other. SA and SAB run between three EN lines, spaced wider than
 # the other lines to keep the latch nodes light.
@@ -33,7 +33,7 @@ proc pin {name layer x y {port 0}} {
 # grid
 set pitch 1.3
 proc column {index} { global pitch; return [expr {0.9 + $pitch * $index}] }
-set width [expr {[column 20] + 0.9}]
+set width [expr {[column 21] + 0.9}]
 set height 9.3
 set nmos_bottom 0.75
 set pmos_top 8.0
@@ -67,29 +67,32 @@ set devices {
     0  MGN1   1.0 0.13   MGP1  0.3 0.5
     1  MGN2   2.0 0.13   MGP2  0.3 0.13
     2  MFN    0.6 0.13   MFP   2.4 0.13
-    3  MIN1   0.8 0.13   MIP1  2.0 0.13
-    4  MTAILA 1.0 0.13   MISO1 0.6 0.13
-    5  DN1    1.2 0.2    DP1   0.8 0.13
-    6  MLN1A  1.2 0.2    MLP1A 0.8 0.13
-    7  MLN2A  1.2 0.2    MLP2A 0.8 0.13
-    8  MLN2B  1.2 0.2    MLP2B 0.8 0.13
-    9  MLN1B  1.2 0.2    MLP1B 0.8 0.13
-    10 DN2    1.2 0.2    DP2   0.8 0.13
-    11 MTAILB 1.0 0.13   MISO2 0.6 0.13
-    12 MIN2   0.8 0.13   MIP2  2.0 0.13
-    13 MHN1   0.6 0.13   MHP1  0.5 0.13
-    14 MHN2   0.3 0.13   MHP2  0.5 0.13
-    15 MHN3A  1.8 0.13   MHP3  0.5 0.13
-    16 MHN4   0.3 0.13   MHP4  0.5 0.13
-    17 MHN3B  1.8 0.13   -     0   0
-    18 MON    0.8 0.13   MOP1  1.5 0.13
-    19 MONZ1  1.5 0.13   MOP2  1.5 0.13
-    20 MONZ2  1.5 0.13   -     0   0
+    3  MTAIL  2.0 0.13   -     0   0
+    4  MIN1   0.8 0.13   MIP1  2.0 0.13
+    5  -      0   0      MISO1 0.6 0.13
+    6  DN1    1.2 0.2    DP1   0.8 0.13
+    7  MLN1A  1.2 0.2    MLP1A 0.8 0.13
+    8  MLN2A  1.2 0.2    MLP2A 0.8 0.13
+    9  MLN2B  1.2 0.2    MLP2B 0.8 0.13
+    10 MLN1B  1.2 0.2    MLP1B 0.8 0.13
+    11 DN2    1.2 0.2    DP2   0.8 0.13
+    12 -      0   0      MISO2 0.6 0.13
+    13 MIN2   0.8 0.13   MIP2  2.0 0.13
+    14 MHN1   0.6 0.13   MHP1  0.5 0.13
+    15 MHN2   0.3 0.13   MHP2  0.5 0.13
+    16 MHN3A  1.8 0.13   MHP3  0.5 0.13
+    17 MHN4   0.3 0.13   MHP4  0.5 0.13
+    18 MHN3B  1.8 0.13   -     0   0
+    19 MON    0.8 0.13   MOP1  1.5 0.13
+    20 MONZ1  1.5 0.13   MOP2  1.5 0.13
+    21 MONZ2  1.5 0.13   -     0   0
 }
 foreach {index nname nw nl pname pw pl} $devices {
-    nfet $nname $index $nw $nl
-    set nwidth($index) $nw
-    set nlength($index) $nl
+    if {$nname ne "-"} {
+        nfet $nname $index $nw $nl
+        set nwidth($index) $nw
+        set nlength($index) $nl
+    }
     if {$pname ne "-"} {
         pfet $pname $index $pw $pl
         set pwidth($index) $pw
@@ -125,15 +128,15 @@ proc to_vdd {index side} {
     set x [strip $index $side p]
     rect metal1 [expr {$x - 0.13}] [expr {$pmos_top - 0.2}] [expr {$x + 0.13}] [expr {$height - 0.45}]
 }
-foreach {index side} {1 r 2 l 3 l 4 l 5 l 5 r 10 l 10 r 11 r 12 r 13 l 14 r 15 l 16 r 17 l 18 r 19 l 20 r} {
+foreach {index side} {1 r 2 l 3 l 4 l 6 l 6 r 11 l 11 r 13 r 14 l 15 r 16 l 17 r 18 l 19 r 20 l 21 r} {
     to_vss $index $side
 }
-foreach {index side} {0 l 1 r 2 l 3 l 5 l 5 r 6 l 7 r 8 l 9 r 10 l 10 r 12 r 13 l 15 l 18 r 19 l} {
+foreach {index side} {0 l 1 r 2 l 4 l 6 l 6 r 7 l 8 r 9 l 10 r 11 l 11 r 13 r 14 l 16 l 19 r 20 l} {
     to_vdd $index $side
 }
 
 # facing strips of neighbouring columns joined on Metal1: GX and FIREB in column 0, HOLD
-# and HX1 in column 13, HOLDB and HX2 in column 15
+# and HX1 in column 14, HOLDB and HX2 in column 16
 proc bridge {left row} {
     global nmos_bottom pmos_top nlength plength
     set right [expr {$left + 1}]
@@ -147,7 +150,7 @@ proc bridge {left row} {
         rect metal1 $x1 [expr {$pmos_top - 0.27}] $x2 [expr {$pmos_top - 0.07}]
     }
 }
-foreach left {0 13 15} {
+foreach left {0 14 16} {
     bridge $left n
     bridge $left p
 }
@@ -181,20 +184,24 @@ proc contact {index y} {
     via1 [column $index] $y
 }
 
-# shared gates, then the split column 19 and the NMOS-only columns 17 and 20
-foreach {index name} {0 0 1 en2 2 1 3 sa 4 0 6 sab 7 sa 8 sa 9 sab 11 0 12 sab
-                      13 1 14 sa 15 0 16 en1 18 sa} {
+# shared gates, then the split column 20, NMOS alone and PMOS alone
+foreach {index name} {0 0 1 en2 2 1 4 sa 7 sab 8 sa 9 sa 10 sab 13 sab 14 1 15 sa
+                      16 0 17 en1 19 sa} {
     set y [line $name]
     npoly $index $y
     ppoly $index $y
     contact $index $y
 }
-npoly 19 [line 1]
-contact 19 [line 1]
-ppoly 19 [line sa]
-contact 19 [line sa]
-foreach {index name} {17 0 20 1} {
+npoly 20 [line 1]
+contact 20 [line 1]
+ppoly 20 [line sa]
+contact 20 [line sa]
+foreach {index name} {3 0 18 0 21 1} {
     npoly $index [line $name]
+    contact $index [line $name]
+}
+foreach {index name} {5 0 12 0} {
+    ppoly $index [line $name]
     contact $index [line $name]
 }
 
@@ -215,15 +222,15 @@ proc dummy {index row} {
     pad $x $y
     rect metal1 $xl [expr {$y - 0.15}] $x [expr {$y + 0.15}]
 }
-foreach index {5 10} {
+foreach index {6 11} {
     dummy $index n
     dummy $index p
 }
 
 # TAIL on Metal2 across the NMOS row, below the drain stacks
 set y_tail [expr {$nmos_bottom + 0.2}]
-rect metal2 [expr {[strip 4 r n] - 0.2}] [expr {$y_tail - 0.11}] [expr {[strip 11 l n] + 0.2}] [expr {$y_tail + 0.11}]
-foreach {index side} {4 r 6 l 7 r 8 l 9 r 11 l} {
+rect metal2 [expr {[strip 3 r n] - 0.2}] [expr {$y_tail - 0.11}] [expr {[strip 10 r n] + 0.2}] [expr {$y_tail + 0.11}]
+foreach {index side} {3 r 7 l 8 r 9 l 10 r} {
     set x [strip $index $side n]
     rect metal1 [expr {$x - 0.13}] [expr {$y_tail - 0.18}] [expr {$x + 0.13}] [expr {$y_tail + 0.18}]
     via1 $x $y_tail
@@ -282,27 +289,27 @@ proc both {index side name} {
 nup 0 l 1
 pdown 0 r 1
 both 2 r 0
-both 3 r 1
-pdown 4 r sa
-both 6 r sa
-both 7 l sab
-both 8 r sab
-both 9 l sa
-pdown 11 l sab
+both 4 r 1
+pdown 5 r sa
+both 7 r sa
+both 8 l sab
+both 9 r sab
+both 10 l sa
+pdown 12 l sab
 # the SAB line from MISO2 runs on down to the SA line, as SA's from MISO1 passes SAB
-m3 [strip 11 l p] [line sab] [line sa]
-both 12 l 0
-nup 13 r en1
-pdown 14 r en1
-nup 15 r sa
-pdown 16 r sa
-nup 17 r sa
-both 18 l en2
-both 19 r en2
-nup 20 l en2
+m3 [strip 12 l p] [line sab] [line sa]
+both 13 l 0
+nup 14 r en1
+pdown 15 r en1
+nup 16 r sa
+pdown 17 r sa
+nup 18 r sa
+both 19 l en2
+both 20 r en2
+nup 21 l en2
 
 # the three EN lines joined in the dummy columns
-foreach index {5 10} {
+foreach index {6 11} {
     set x [column $index]
     m3 $x [line en1] [line en3]
     foreach name {en1 en2 en3} {
@@ -311,7 +318,7 @@ foreach index {5 10} {
 }
 
 # bitlines leave on Metal3 through the top edge, toward the array
-foreach {index side} {4 l 11 r} {
+foreach {index side} {5 l 12 r} {
     set x [strip $index $side p]
     set y [pstack_y $index]
     stack $x $y p
@@ -323,34 +330,34 @@ proc track {name x1 x2} {
     set y [line $name]
     rect metal2 $x1 [expr {$y - 0.11}] $x2 [expr {$y + 0.11}]
 }
-set x_left [expr {[column 3] - 0.2}]
-set x_right [expr {[column 12] + 0.2}]
+set x_left [expr {[column 4] - 0.2}]
+set x_right [expr {[column 13] + 0.2}]
 track 0 [expr {[column 0] - 0.5}] [expr {[column 0] + 0.5}]
-track 0 [expr {[strip 2 r n] - 0.2}] [expr {[column 11] + 0.2}]
-track 0 [expr {[strip 12 l n] - 0.2}] [expr {[column 17] + 0.2}]
+track 0 [expr {[strip 2 r n] - 0.2}] [expr {[column 12] + 0.2}]
+track 0 [expr {[strip 13 l n] - 0.2}] [expr {[column 18] + 0.2}]
 track 1 [expr {[strip 0 l n] - 0.2}] [expr {[column 2] + 0.2}]
-track 1 [expr {[strip 3 r n] - 0.2}] [expr {[column 20] + 0.2}]
+track 1 [expr {[strip 4 r n] - 0.2}] [expr {[column 21] + 0.2}]
 foreach name {en1 sa sab en3} {
     track $name $x_left $x_right
 }
 track en2 [expr {[column 1] - 0.2}] $x_right
-track en1 [expr {[strip 13 r n] - 0.2}] [expr {[column 16] + 0.2}]
-track sa [expr {[column 14] - 0.2}] [expr {[column 19] + 0.2}]
-track en2 [expr {[strip 18 l n] - 0.2}] [expr {[strip 20 l n] + 0.2}]
+track en1 [expr {[strip 14 r n] - 0.2}] [expr {[column 17] + 0.2}]
+track sa [expr {[column 15] - 0.2}] [expr {[column 20] + 0.2}]
+track en2 [expr {[strip 19 l n] - 0.2}] [expr {[strip 21 l n] + 0.2}]
 
 # ports, in the schematic's order, and the probed inner nets
-pin BL metal3 [strip 4 l p] [expr {$height - 0.25}] 1
-pin BLB metal3 [strip 11 r p] [expr {$height - 0.25}] 2
+pin BL metal3 [strip 5 l p] [expr {$height - 0.25}] 1
+pin BLB metal3 [strip 12 r p] [expr {$height - 0.25}] 2
 pin SAE metal2 [expr {[column 0] - 0.35}] [line 0] 3
 pin EN metal2 [expr {[column 1] + 0.4}] [line en2] 4
-pin RD metal2 [column 19] [line en2] 5
+pin RD metal2 [column 20] [line en2] 5
 pin VDD metal1 0.4 [expr {$height - 0.45}] 6
 pin VSS metal1 0.4 0.22 7
-pin SA metal2 [column 5] [line sa]
-pin SAB metal2 [column 10] [line sab]
-pin FIRE metal2 [column 5] [line 0]
-pin HOLD metal2 [column 15] [line en1]
-pin HOLDB metal2 [column 15] [line sa]
+pin SA metal2 [column 6] [line sa]
+pin SAB metal2 [column 11] [line sab]
+pin FIRE metal2 [column 6] [line 0]
+pin HOLD metal2 [column 16] [line en1]
+pin HOLDB metal2 [column 16] [line sa]
 
 select top cell
 drc check
