@@ -64,10 +64,10 @@ proc pfet {name index w l} {
 
 # column, NMOS name w l, PMOS name w l ("-" leaves the place empty)
 set devices {
-    0  MGN1   1.0 0.13   MGP1  0.3 0.5
-    1  MGN2   2.0 0.13   MGP2  0.3 0.13
+    0  MGN1   1.0 0.13   MGP1  0.3 0.13
+    1  MGN2   2.0 0.13   MGP3  0.3 0.5
     2  MFN    0.6 0.13   MFP   2.4 0.13
-    3  MTAIL  2.0 0.13   -     0   0
+    3  MTAIL  2.0 0.13   MGP2  0.3 0.13
     4  MIN1   0.8 0.13   MIP1  2.0 0.13
     5  -      0   0      MISO1 0.6 0.13
     6  DN1    1.2 0.2    DP1   0.8 0.13
@@ -131,12 +131,12 @@ proc to_vdd {index side} {
 foreach {index side} {1 r 2 l 3 l 4 l 6 l 6 r 11 l 11 r 13 r 14 l 15 r 16 l 17 r 18 l 19 r 20 l 21 r} {
     to_vss $index $side
 }
-foreach {index side} {0 l 1 r 2 l 4 l 6 l 6 r 7 l 8 r 9 l 10 r 11 l 11 r 13 r 14 l 16 l 19 r 20 l} {
+foreach {index side} {1 r 2 l 3 l 4 l 6 l 6 r 7 l 8 r 9 l 10 r 11 l 11 r 13 r 14 l 16 l 19 r 20 l} {
     to_vdd $index $side
 }
 
-# facing strips of neighbouring columns joined on Metal1: GX and FIREB in column 0, HOLD
-# and HX1 in column 14, HOLDB and HX2 in column 16
+# facing strips of neighbouring columns joined on Metal1: GX and GP in column 0, HOLD and
+# HX1 in column 14, HOLDB and HX2 in column 16
 proc bridge {left row} {
     global nmos_bottom pmos_top nlength plength
     set right [expr {$left + 1}]
@@ -184,19 +184,27 @@ proc contact {index y} {
     via1 [column $index] $y
 }
 
-# shared gates, then the split column 20, NMOS alone and PMOS alone
-foreach {index name} {0 0 1 en2 2 1 4 sa 7 sab 8 sa 9 sa 10 sab 13 sab 14 1 15 sa
+# shared gates, then the split columns, NMOS alone and PMOS alone
+foreach {index name} {0 0 2 1 4 sa 7 sab 8 sa 9 sa 10 sab 13 sab 14 1 15 sa
                       16 0 17 en1 19 sa} {
     set y [line $name]
     npoly $index $y
     ppoly $index $y
     contact $index $y
 }
-npoly 20 [line 1]
-contact 20 [line 1]
-ppoly 20 [line sa]
-contact 20 [line sa]
-foreach {index name} {3 0 18 0 21 1} {
+foreach {index nname pname} {3 0 en2 20 1 sa} {
+    npoly $index [line $nname]
+    contact $index [line $nname]
+    ppoly $index [line $pname]
+    contact $index [line $pname]
+}
+# MGP3's gate goes to VSS through MGN2's source strip, on a Metal3 line
+npoly 1 [line en2]
+contact 1 [line en2]
+ppoly 1 [line en3]
+contact 1 [line en3]
+rect metal2 [expr {[column 1] - 0.3}] [expr {[line en3] - 0.11}] [expr {[strip 1 r n] + 0.15}] [expr {[line en3] + 0.11}]
+foreach {index name} {18 0 21 1} {
     npoly $index [line $name]
     contact $index [line $name]
 }
@@ -286,8 +294,9 @@ proc both {index side name} {
     via2 $x [line $name]
 }
 
-nup 0 l 1
-pdown 0 r 1
+both 0 l 1
+nup 1 r en3
+pdown 3 r 1
 both 2 r 0
 both 4 r 1
 pdown 5 r sa
@@ -335,7 +344,7 @@ set x_right [expr {[column 13] + 0.2}]
 track 0 [expr {[column 0] - 0.5}] [expr {[column 0] + 0.5}]
 track 0 [expr {[strip 2 r n] - 0.2}] [expr {[column 12] + 0.2}]
 track 0 [expr {[strip 13 l n] - 0.2}] [expr {[column 18] + 0.2}]
-track 1 [expr {[strip 0 l n] - 0.2}] [expr {[column 2] + 0.2}]
+track 1 [expr {[strip 0 l n] - 0.2}] [expr {[strip 3 r p] + 0.2}]
 track 1 [expr {[strip 4 r n] - 0.2}] [expr {[column 21] + 0.2}]
 foreach name {en1 sa sab en3} {
     track $name $x_left $x_right
