@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=GP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SAE}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=FIREB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {SAE sees a small gate; MGP3 makes the pull-up weak, so FIRE stays on about 0.7 ns after SAE falls at ss and a split near the offset still resolves} 60 -20 0 0 0.2 0.2 {}
+T {MGP3 makes this pull-up weak, so FIRE stays on about 0.7 ns after SAE falls at ss and a split near the offset still resolves. SAE sees a small gate.} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=MGP3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=VSS}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 450 0 0 {name=l13 lab=FIREB}
 C {lab_pin.sym} -20 480 0 0 {name=l14 lab=SAE}
 C {lab_pin.sym} 20 510 0 0 {name=l15 lab=GX}
 C {lab_pin.sym} 20 480 0 0 {name=l16 lab=VSS}
-T {SAE on the top device, strong EN device: SAE to FIRE about 0.1 ns at ss} 60 460 0 0 0.2 0.2 {}
+T {SAE on the top device and a strong EN device, for SAE to FIRE in about 0.1 ns at ss} 60 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MGN2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l17 lab=GX}
 C {lab_pin.sym} -20 640 0 0 {name=l18 lab=EN}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 520 130 0 0 {name=l29 lab=BL}
 C {lab_pin.sym} 480 160 0 0 {name=l30 lab=FIRE}
 C {lab_pin.sym} 520 190 0 0 {name=l31 lab=SA}
 C {lab_pin.sym} 520 160 0 0 {name=l32 lab=VDD}
-T {input isolation, on until the latch fires; it also holds the latch nodes at the precharged bitlines while the port idles} 560 140 0 0 0.2 0.2 {}
+T {input isolation, on until the latch fires, and while the port idles the latch nodes follow the precharged bitlines through it} 560 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 320 0 0 {name=MISO2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 290 0 0 {name=l33 lab=BLB}
 C {lab_pin.sym} 480 320 0 0 {name=l34 lab=FIRE}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 520 450 0 0 {name=l37 lab=SA}
 C {lab_pin.sym} 480 480 0 0 {name=l38 lab=SAB}
 C {lab_pin.sym} 520 510 0 0 {name=l39 lab=TAIL}
 C {lab_pin.sym} 520 480 0 0 {name=l40 lab=VSS}
-T {latch NMOS, 0.48 um2 each for an offset sigma under 8 mV} 560 460 0 0 0.2 0.2 {}
+T {latch NMOS, 0.48 um2 each for an offset sigma of 7 to 8 mV} 560 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 640 0 0 {name=MLN2 l=0.2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 610 0 0 {name=l41 lab=SAB}
 C {lab_pin.sym} 480 640 0 0 {name=l42 lab=SA}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1020 290 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 980 320 0 0 {name=l58 lab=SA}
 C {lab_pin.sym} 1020 350 0 0 {name=l59 lab=ZERO}
 C {lab_pin.sym} 1020 320 0 0 {name=l60 lab=VDD}
-T {ZERO rises when SA falls (a 0 is read), ONE when SAB falls; the latch nodes see only these gates, so their load does not depend on RD} 1060 300 0 0 0.2 0.2 {}
+T {ZERO rises when SA falls (a 0 is read) and ONE when SAB falls. The latch nodes drive only these gates, so their load does not depend on RD.} 1060 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 480 0 0 {name=MIN1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 450 0 0 {name=l61 lab=ZERO}
 C {lab_pin.sym} 980 480 0 0 {name=l62 lab=SA}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l73 lab=HOLD}
 C {lab_pin.sym} 1480 0 0 0 {name=l74 lab=ZERO}
 C {lab_pin.sym} 1520 30 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1520 0 0 0 {name=l76 lab=VSS}
-T {NOR latch: HOLD = NOR(ZERO, HOLDB), HOLDB = NOR(ONE, HOLD)} 1560 -20 0 0 0.2 0.2 {}
+T {NOR latch, HOLD = NOR(ZERO, HOLDB) and HOLDB = NOR(ONE, HOLD)} 1560 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 160 0 0 {name=MHN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 130 0 0 {name=l77 lab=HOLD}
 C {lab_pin.sym} 1480 160 0 0 {name=l78 lab=HOLDB}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 1520 610 0 0 {name=l89 lab=HOLDB}
 C {lab_pin.sym} 1480 640 0 0 {name=l90 lab=ONE}
 C {lab_pin.sym} 1520 670 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 1520 640 0 0 {name=l92 lab=VSS}
-T {3.6 um equals ZERO's NMOS load (MHN1 and MONZ), so ZERO and ONE carry equal loads and the latch stays balanced} 1560 620 0 0 0.2 0.2 {}
+T {3.6 um matches the NMOS load on ZERO (MHN1 and MONZ), so both latch nodes see equal loads} 1560 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MHN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 0 {name=l93 lab=HOLDB}
 C {lab_pin.sym} 1480 800 0 0 {name=l94 lab=HOLD}
