@@ -1,17 +1,4 @@
-# Sense amplifier layout: 22 gate columns between a VSS rail and a VDD rail
-
-# Each column has an NMOS finger on the bottom row and a PMOS finger on the top row.
-# Horizontal nets run on Metal2 in the channel between the rows and every drain reaches
-# its net on a Metal3 line straight above its strip. Gates are contacted in the channel
-# on their net's line. The fire gating and the tail sit in columns 0 to 3, the NOR latch
-# and the RD driver in columns 14 to 21.
-#
-# Columns 4 to 13 hold everything on SA and SAB, mirrored about the middle with SA and
-# SAB swapped, because a fraction of a femtofarad more on one latch node moves the offset
-# by millivolts. The latch pairs are common-centroid (1 2 2 1) in columns 7 to 10 with a
-# dummy finger at each end, and each drain strip has the other node's strip on one side
-# and its own gate on the other. SA and SAB run between three EN lines, spaced wider than
-# the other lines to keep the latch nodes light.
+# Sense amplifier layout, 22 gate columns between a VSS rail and a VDD rail
 
 load sense_amp
 box 0um 0um 0um 0um
@@ -38,7 +25,8 @@ set height 9.3
 set nmos_bottom 0.75
 set pmos_top 8.0
 
-# channel lines, bottom up: two common lines, then the latch stack at a wider pitch
+# channel lines on Metal2, bottom up: two common lines, then SA and SAB between three EN
+# lines at a wider pitch, which keeps the latch nodes light
 array set line {
     0 3.1   1 3.54
     en1 3.98   sa 4.53   en2 5.08   sab 5.63   en3 6.18
@@ -62,6 +50,9 @@ proc pfet {name index w l} {
         viasrc 0 viadrn 0 viagate 0 doports 0
 }
 
+# Columns 4 to 13 carry everything on SA and SAB, mirrored about the middle with SA and
+# SAB swapped, because a fraction of a femtofarad more on one latch node moves the offset
+# by millivolts. The latch pairs are common-centroid (1 2 2 1) with a dummy at each end.
 # column, NMOS name w l, PMOS name w l ("-" leaves the place empty)
 set devices {
     0  MGN1   1.0 0.13   MGP1  0.3 0.13
@@ -294,6 +285,8 @@ proc both {index side name} {
     via2 $x [line $name]
 }
 
+# each latch drain strip has the other node's strip on one side and its own gate on the
+# other (columns 7 to 10)
 both 0 l 1
 nup 1 r en3
 pdown 3 r 1
