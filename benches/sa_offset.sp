@@ -19,8 +19,8 @@ VPCHB vpchb 0 PWL(0 0 0.1n 0 0.15n {vdd} 0.9n {vdd} 0.95n 0 3.05n 0 3.1n {vdd})
 
 * The first read sets RD with a 300 mV split, low (preset 0, BL falls) or high
 * (preset 1, BLB falls). The latch stays fired up to 0.8 ns after SAE falls, so the
-* precharge lasts 2.1 ns: a latch node still low from the preset would otherwise leave
-* a split of its own on the lines. In the measured read both lines move by vcm -+ dv/2,
+* precharge lasts 2.1 ns. With less, a latch node still low from the preset leaves a
+* split of its own on the lines. In the measured read both lines move by vcm -+ dv/2,
 * the common mode of a fast read, and settle for five bitline time constants. The loop
 * sets preset and dv on two DC sources, which needs no reset between runs.
 Vpreset preset 0 0
