@@ -9,6 +9,7 @@
 .csparam vlow = {0.3*vdd}
 .csparam vhigh = {0.7*vdd}
 .csparam v10 = {0.1*vdd}
+.csparam vsupply = {vdd}
 
 * supply
 Vdd VDD 0 {vdd}
@@ -163,11 +164,22 @@ let resolve[1] = 1e9 * (latch3 - sae3)
 let split_sae_fast = vecmin(split)
 let sense_resolve = vecmax(resolve)
 
+* kickback: the lowest level of the high bitline in the 0.5 ns after sense enable, in % of VDD
+let sae2_end = sae2 + 0.5n
+let sae3_end = sae3 + 0.5n
+meas tran high2 min v(xpath.rblb0) from=$&sae2 to=$&sae2_end
+meas tran high3 min v(xpath.rbl0) from=$&sae3 to=$&sae3_end
+let high_line = vector(2)
+let high_line[0] = 100 * high2 / vsupply
+let high_line[1] = 100 * high3 / vsupply
+let sense_high_line = vecmin(high_line)
+
 if read_errors = 0
   echo "access_fast_ns = $&access_fast"
   echo "access_robust_ns = $&access_robust"
   echo "split_sae_fast_mv = $&split_sae_fast"
   echo "sense_resolve_ns = $&sense_resolve"
+  echo "sense_high_line_pct = $&sense_high_line"
 end
 .endc
 .end

@@ -4,214 +4,101 @@
 * one cycle while checkpoint 0 is allocated with opposite data in all 96 cells. The
 * supply has a 120 mV square ripple at 200 MHz behind 0.5 ohm. A first run in each mode
 * finds the development window, from precharge release to sense enable, and then a rising
-* and a falling ripple edge are each placed across it in 0.1 ns steps. With single_edge_ns
-* set, the deck instead makes one fast-mode run with the ripple edge there, for mismatch runs
-* at the worst phase that the sweep found.
+* and a falling ripple edge are each placed across it in 0.1 ns steps.
 
-.include $ROOT/spice/esstash_slice.spice
-.csparam vhalf = {vdd/2}
-.param mode = 0
-.param rdelay = 0.3n
-.param rsign = -1
-.csparam ripple_lead = {ripple_edge_ns*0.5n}
-.param edge_clock = 2n
-.param single_edge_ns = 0
-.param single_sign = -1
-.csparam single_edge_c = {single_edge_ns*1n}
-.csparam single_sign_c = {single_sign}
-.csparam edge_clock_c = {edge_clock}
-
-* supply with ripple behind 0.5 ohm
-Vdd VDDS 0 {vdd}
-Vripple VDDS VDDR PULSE({-rsign*ripple_vpp/2} {rsign*ripple_vpp/2} {rdelay}
-+ {ripple_edge_ns*1n} {ripple_edge_ns*1n} {0.5e-6/ripple_mhz - ripple_edge_ns*1n} {1e-6/ripple_mhz})
-Rsupply VDDR VDD {supply_ohm}
-
-* stimulus through 50 ohm and kit buffers
-.include $ROOT/benches/pin_driver.spice
-Vclk s_clk 0 PWL(0 0 {edge_clock} 0 {edge_clock + 50p} {vdd})
-Vhigh s_high 0 {vdd}
-Vlow s_low 0 0
-Vmode s_mode 0 {mode*vdd}
-Rclk s_clk m_clk 50
-Xbclk CLK m_clk VDD 0 sg13g2_buf_8
-Xpmode s_mode MODE VDD 0 pin_driver
-Xphigh s_high HIGH VDD 0 pin_driver
-Xplow s_low LOW VDD 0 pin_driver
-
-* clock and registers: port 0 reads 15, port 1 reads 14, allocate checkpoint 0
-Xclock CLK CLKR CLKF VDD 0 esstash_clock
-Xra0 HIGH HIGH HIGH HIGH CLKR RAQ03 RAQ02 RAQ01 RAQ00 VDD 0 esstash_reg4
-Xra1 HIGH HIGH HIGH LOW CLKR RAQ13 RAQ12 RAQ11 RAQ10 VDD 0 esstash_reg4
-Xre0 HIGH CLKR REQ0 REQB0 VDD 0 in_reg
-Xre1 HIGH CLKR REQ1 REQB1 VDD 0 in_reg
-Xmode MODE CLKR MODEQ MODEQB VDD 0 in_reg
-Xalloc LOW LOW LOW HIGH CLKR AI3 AI2 AI1 AI0 VDD 0 esstash_reg4
-Xrestore LOW LOW LOW LOW CLKR RI3 RI2 RI1 RI0 VDD 0 esstash_reg4
-Xrisingload 0 CLKR RLQ RLQB VDD 0 in_reg m=20
-Xfallingload 0 CLKF FLQ FLQB VDD 0 in_reg m=22
-
-* timing and checkpoint lines
-Xtiming CLKR MODEQ RESTORING WLEN SAE PCHB CKEN WWEN VDD 0 timing
-XCSAE SAE 0 cparasitic C=80f
-XCPCHB PCHB 0 cparasitic C=80f
-Xckpt AI3 AI2 AI1 AI0 RI3 RI2 RI1 RI0 CKEN CLKR AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L RESTORING VDD 0 ckpt_driver
-Xckptlo AI3 AI2 AI1 AI0 RI3 RI2 RI1 RI0 CKEN CLKR AL3LO AL2LO AL1LO AL0LO RS3LO RS2LO RS1LO RS0LO RESTORING VDD 0 ckpt_driver
-* spine of each half comb, 78 um of Metal3; the cells carry the rest of the line
-XCAL3L AL3L 0 cparasitic C=16f
-XCAL2L AL2L 0 cparasitic C=16f
-XCAL1L AL1L 0 cparasitic C=16f
-XCAL0L AL0L 0 cparasitic C=16f
-XCRS3L RS3L 0 cparasitic C=16f
-XCRS2L RS2L 0 cparasitic C=16f
-XCRS1L RS1L 0 cparasitic C=16f
-XCRS0L RS0L 0 cparasitic C=16f
-XCAL3LO AL3LO 0 cparasitic C=16f
-XCAL2LO AL2LO 0 cparasitic C=16f
-XCAL1LO AL1LO 0 cparasitic C=16f
-XCAL0LO AL0LO 0 cparasitic C=16f
-XCRS3LO RS3LO 0 cparasitic C=16f
-XCRS2LO RS2LO 0 cparasitic C=16f
-XCRS1LO RS1LO 0 cparasitic C=16f
-XCRS0LO RS0LO 0 cparasitic C=16f
-
-* read path of ports 0 and 1 on the upper half comb, with 46 more cells on it and 48 on
-* the lower half
-.include $ROOT/benches/read_path.spice
-Xpath RAQ03 RAQ02 RAQ01 RAQ00 REQ0 RAQ13 RAQ12 RAQ11 RAQ10 REQ1 WLEN PCHB SAE
-+ AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L RD0 RD1 VDD 0 esstash_read_path
-Xrest 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L VDD 0 rat_bit m=46
-Xlower 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ AL3LO AL2LO AL1LO AL0LO RS3LO RS2LO RS1LO RS0LO VDD 0 rat_bit m=48
-
-* registers start from a previous cycle's values
-* Left to the operating point, a register can come up holding a restore or robust mode,
-* and the cycle would not be a plain read. The previous addresses (0 and 1) are the
-* complements of this cycle's, so every predecoder switches, as in the read bench, and a
-* wordline that waits for its address is seen here too.
-.ic v(xra0.x3.s1)={vdd} v(xra0.x2.s1)={vdd} v(xra0.x1.s1)={vdd} v(xra0.x0.s1)={vdd}
-.ic v(xra1.x3.s1)={vdd} v(xra1.x2.s1)={vdd} v(xra1.x1.s1)={vdd} v(xra1.x0.s1)=0
-.ic v(xre0.s1)=0 v(xre1.s1)=0 v(xmode.s1)={vdd*(1-mode)}
-.ic v(xalloc.x3.s1)={vdd} v(xalloc.x2.s1)={vdd} v(xalloc.x1.s1)={vdd} v(xalloc.x0.s1)=0
-.ic v(xrestore.x3.s1)={vdd} v(xrestore.x2.s1)={vdd} v(xrestore.x1.s1)={vdd} v(xrestore.x0.s1)={vdd}
-
-* main data opposite to checkpoint 0 in every cell
-.ic v(xpath.xbit15.q)={vdd} v(xpath.xbit15.qb)=0 v(xpath.xbit15.cq[0])=0 v(xpath.xbit15.cqb[0])={vdd}
-.ic v(xpath.xbit14.q)=0 v(xpath.xbit14.qb)={vdd} v(xpath.xbit14.cq[0])={vdd} v(xpath.xbit14.cqb[0])=0
-.ic v(xrest.q)={vdd} v(xrest.qb)=0 v(xrest.cq[0])=0 v(xrest.cqb[0])={vdd}
-.ic v(xlower.q)={vdd} v(xlower.qb)=0 v(xlower.cq[0])=0 v(xlower.cqb[0])={vdd}
+.include $ROOT/benches/split_circuit.spice
 .tran 20p 5n
 
 .control
 set num_threads=1
 save pchb sae xpath.rbl0 xpath.rblb0 xpath.rbl1 xpath.rblb1
 
-if single_edge_c > 0
-  alterparam mode = 0
-  alterparam rsign = $&single_sign_c
-  alterparam rdelay = $&single_edge_c
+* loop state lives in the constant plot, made before the first run
+let worst = vector(2)
+let mode_index = 0
+let polarity = 0
+let sign = 0
+let step = 0
+let steps = 0
+let start = 0
+let open_time = 0
+let sense_time = 0
+let smallest = 0
+let run_split = 0
+let worst_start = 0
+let worst_sign = 0
+let runs = 0
+while mode_index lt 2
+  alterparam mode = $&mode_index
+
+* window from a run whose ripple edge falls after sense enable
+  alterparam rsign = -1
+  alterparam rdelay = 4.5n
   reset
   run
-  meas tran one_hi find v(xpath.rbl0) when v(sae)=vhalf rise=1
+  meas tran open when v(pchb)=vhalf rise=1 from=$&edge_clock_c
+  meas tran sense when v(sae)=vhalf rise=1 from=$&edge_clock_c
+  let open_time = open
+  let sense_time = sense
+  meas tran one_hi find v(xpath.rbl0) when v(sae)=vhalf rise=1 
   meas tran one_lo find v(xpath.rblb0) when v(sae)=vhalf rise=1
   meas tran zero_hi find v(xpath.rblb1) when v(sae)=vhalf rise=1
   meas tran zero_lo find v(xpath.rbl1) when v(sae)=vhalf rise=1
-  let single_split = one_hi - one_lo
-  if zero_hi - zero_lo lt single_split
-    let single_split = zero_hi - zero_lo
+  let smallest = one_hi - one_lo
+  if zero_hi - zero_lo lt smallest
+    let smallest = zero_hi - zero_lo
   end
-  let split_fast = 1000 * single_split
-  echo "split_fast_mv = $&split_fast"
-else
+  let worst_start = 4.5n
+  let worst_sign = -1
+  let steps = floor((sense_time - open_time) / 0.1n) + 1
 
-  * loop state lives in the constant plot, made before the first run
-  let worst = vector(2)
-  let mode_index = 0
+* each edge polarity across the window
   let polarity = 0
-  let sign = 0
-  let step = 0
-  let steps = 0
-  let start = 0
-  let open_time = 0
-  let sense_time = 0
-  let smallest = 0
-  let run_split = 0
-  let worst_start = 0
-  let worst_sign = 0
-  let runs = 0
-  while mode_index lt 2
-    alterparam mode = $&mode_index
-
-  * window from a run whose ripple edge falls after sense enable
-    alterparam rsign = -1
-    alterparam rdelay = 4.5n
-    reset
-    run
-    meas tran open when v(pchb)=vhalf rise=1 from=$&edge_clock_c
-    meas tran sense when v(sae)=vhalf rise=1 from=$&edge_clock_c
-    let open_time = open
-    let sense_time = sense
-    meas tran one_hi find v(xpath.rbl0) when v(sae)=vhalf rise=1 
-    meas tran one_lo find v(xpath.rblb0) when v(sae)=vhalf rise=1
-    meas tran zero_hi find v(xpath.rblb1) when v(sae)=vhalf rise=1
-    meas tran zero_lo find v(xpath.rbl1) when v(sae)=vhalf rise=1
-    let smallest = one_hi - one_lo
-    if zero_hi - zero_lo lt smallest
-      let smallest = zero_hi - zero_lo
-    end
-    let worst_start = 4.5n
-    let worst_sign = -1
-    let steps = floor((sense_time - open_time) / 0.1n) + 1
-
-  * each edge polarity across the window
-    let polarity = 0
-    while polarity lt 2
-      let sign = 2 * polarity - 1
-      alterparam rsign = $&sign
-      let step = 0
-      while step lt steps
-        let start = open_time + step * 0.1n - ripple_lead
-        alterparam rdelay = $&start
-        reset
-        run
-        meas tran one_hi find v(xpath.rbl0) when v(sae)=vhalf rise=1
-        meas tran one_lo find v(xpath.rblb0) when v(sae)=vhalf rise=1
-        meas tran zero_hi find v(xpath.rblb1) when v(sae)=vhalf rise=1
-        meas tran zero_lo find v(xpath.rbl1) when v(sae)=vhalf rise=1
-        let runs = runs + 1
-        let run_split = one_hi - one_lo
-        if zero_hi - zero_lo lt run_split
-          let run_split = zero_hi - zero_lo
-        end
-        if run_split lt smallest
-          let smallest = run_split
-          let worst_start = start
-          let worst_sign = sign
-        end
-        let step = step + 1
+  while polarity lt 2
+    let sign = 2 * polarity - 1
+    alterparam rsign = $&sign
+    let step = 0
+    while step lt steps
+      let start = open_time + step * 0.1n - ripple_lead
+      alterparam rdelay = $&start
+      reset
+      run
+      meas tran one_hi find v(xpath.rbl0) when v(sae)=vhalf rise=1
+      meas tran one_lo find v(xpath.rblb0) when v(sae)=vhalf rise=1
+      meas tran zero_hi find v(xpath.rblb1) when v(sae)=vhalf rise=1
+      meas tran zero_lo find v(xpath.rbl1) when v(sae)=vhalf rise=1
+      let runs = runs + 1
+      let run_split = one_hi - one_lo
+      if zero_hi - zero_lo lt run_split
+        let run_split = zero_hi - zero_lo
       end
-      let polarity = polarity + 1
+      if run_split lt smallest
+        let smallest = run_split
+        let worst_start = start
+        let worst_sign = sign
+      end
+      let step = step + 1
     end
-    let worst[mode_index] = 1000 * smallest
-    let window_ns = 1e9 * (sense_time - open_time)
-    let worst_edge_ns = 1e9 * worst_start
-    if mode_index = 0
-      echo "window_fast_ns = $&window_ns"
-      echo "worst_fast_edge_ns = $&worst_edge_ns"
-      echo "worst_fast_sign = $&worst_sign"
-    else
-      echo "window_robust_ns = $&window_ns"
-      echo "worst_robust_edge_ns = $&worst_edge_ns"
-      echo "worst_robust_sign = $&worst_sign"
-    end
-    let mode_index = mode_index + 1
+    let polarity = polarity + 1
   end
-  let split_fast = worst[0]
-  let split_robust = worst[1]
-  echo "ripple_runs = $&runs"
-  echo "split_fast_mv = $&split_fast"
-  echo "split_robust_mv = $&split_robust"
+  let worst[mode_index] = 1000 * smallest
+  let window_ns = 1e9 * (sense_time - open_time)
+  let worst_edge_ns = 1e9 * worst_start
+  if mode_index = 0
+    echo "window_fast_ns = $&window_ns"
+    echo "worst_fast_edge_ns = $&worst_edge_ns"
+    echo "worst_fast_sign = $&worst_sign"
+  else
+    echo "window_robust_ns = $&window_ns"
+    echo "worst_robust_edge_ns = $&worst_edge_ns"
+    echo "worst_robust_sign = $&worst_sign"
+  end
+  let mode_index = mode_index + 1
 end
+let split_fast = worst[0]
+let split_robust = worst[1]
+echo "ripple_runs = $&runs"
+echo "split_fast_mv = $&split_fast"
+echo "split_robust_mv = $&split_robust"
 .endc
 .end
