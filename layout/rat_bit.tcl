@@ -2,7 +2,7 @@
 
 # device sizes, kept equal to xschem/rat_bit.sch
 set w_pd 0.6  ;# main pull-down
-set w_pu 0.4  ;# main pull-up
+set w_pu 0.6  ;# main pull-up
 set w_wr 0.8  ;# write pass
 set w_rd 0.5  ;# read stack
 set w_cn 0.15 ;# checkpoint pull-down
@@ -10,16 +10,21 @@ set l_cn 0.5
 set w_cp 0.15 ;# checkpoint pull-up
 set l_cp 0.2
 set w_al 0.15 ;# allocate pass
-set w_rs 0.8  ;# restore pair
+set w_sd 1.2  ;# restore data device, gate on CQB or CQ
+set w_sr 1.6  ;# restore device, gate on RESTORE
 set l_mn 0.13 ;# every other length
+
+# pitch of the upper and lower Q/QB bus pairs
+set p_u 0.37
+set p_l 0.37
 
 # cell pitch in x and the column plan (x only, so size changes move rows, not columns)
 set width 12.1
 set s0 0.45           ;# left bitline of read port 0
-set ck_x0 1.41        ;# first checkpoint column
+set ck_x0 1.44        ;# first checkpoint column
 set ck_pitch 2.55
 set main_x 11.1        ;# main latch centre
-set ck_shift -0.45    ;# checkpoint via column relative to its column centre
+set ck_shift -0.48    ;# checkpoint via column relative to its column centre
 
 # helpers
 proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -34,7 +39,7 @@ proc pad {w} { expr {$w < 0.3 ? 0.08 : $w / 2.0 - 0.07} }
 proc diffh {w} { expr {max($w / 2.0, 0.15)} }
 
 # one device with its gate centred at x y
-proc fet {kind name w l x y} {
+proc fet {kind name w l x y args} {
     set hx [expr {[off $w $l] + 0.15}]
     set hy [expr {max($w / 2.0 + 0.18, 0.15)}]
     if {$kind eq "p"} {
@@ -45,7 +50,7 @@ proc fet {kind name w l x y} {
     set y0 [grid [expr {$y - $hy}]]
     box ${x0}um ${y0}um ${x0}um ${y0}um
     magic::gencell sg13g2::sg13_lv_${kind}mos $name w $w l $l nf 1 guard 0 \
-        topc 0 botc 0 viasrc 0 viadrn 0 viagate 0
+        topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 {*}$args
     select cell $name
     lassign [box values] bx1 by1 bx2 by2
     if {abs(($bx1 + $bx2) / 2.0 - $x) > 0.003 || abs(($by1 + $by2) / 2.0 - $y) > 0.003} {
@@ -111,19 +116,19 @@ set d_n [expr {max($d_t2 + 0.22 + [diffh $w_cn], $d_nw + 0.31 + [diffh $w_cn])}]
 set d_nm [expr {max($d_t2m + 0.22 + $w_pd / 2.0, $d_nw + 0.31 + $w_pd / 2.0)}]
 set d_vss [expr {$d_n + [pad $w_cn] + 0.26}]
 set d_jog [expr {$d_n + [diffh $w_cn] + 0.135}]
-set d_r [expr {max($d_vss + 0.26 + [pad $w_rs], $d_jog + 0.425 + $w_rs / 2.0)}]
-set d_rc [expr {$d_r + $w_rs / 2.0 + 0.22}]
+set d_r [expr {max($d_vss + 0.26 + [pad $w_sr], $d_jog + 0.425 + $w_sr / 2.0)}]
+set d_rc [expr {$d_r + $w_sr / 2.0 + 0.22}]
 set d_a1 [expr {$d_rc + 0.33 + 0.18 + $w_al / 2.0}]
 set d_a2 [expr {$d_a1 + 2 * [diffh $w_al] + 0.21}]
 set d_ac [expr {$d_a2 + max([diffh $w_al] + 0.22, 0.415)}]
 set d_qb [expr {$d_ac + 0.37}]
-set d_qbb [expr {$d_qb + 0.37}]
+set d_qbb [expr {$d_qb + $p_u}]
 
 set y_c2 0.48
 set y_r2 [expr {$y_c2 + 0.51 + $w_rd / 2.0}]
 set y_w2 [expr {$y_c2 + 0.22 + $w_wr / 2.0}]
 set y_ql [expr {max($y_r2 + $w_rd / 2.0, $y_w2 + $w_wr / 2.0) + 0.22}]
-set y_qbl [expr {$y_ql + 0.37}]
+set y_qbl [expr {$y_ql + $p_l}]
 set y_r1 [expr {$y_qbl + 0.22 + $w_rd / 2.0}]
 set y_w1 [expr {$y_qbl + 0.22 + $w_wr / 2.0}]
 set y_c1 [expr {max($y_r1 + $w_rd / 2.0 + 0.51, $y_w1 + $w_wr / 2.0 + 0.22)}]
@@ -168,7 +173,7 @@ rect nwell -0.24 [expr {$height - $d_nw}] [expr {$width + 0.24}] [expr {$height 
 # checkpoint column k: latch, restore pair and allocate passes, mirrored in x for odd k
 # so that neighbours meet with the same storage node (Q or QB) on the restore row
 proc ckpt {k} {
-    global w_cn l_cn w_cp l_cp w_al w_rs l_mn ck_x0 ck_pitch ck_shift
+    global w_cn l_cn w_cp l_cp w_al w_sd w_sr l_mn ck_x0 ck_pitch ck_shift
     global p t1 t2 n vss jog r rc a1 a2 ac y3 height
     set c [expr {$ck_x0 + $ck_pitch * $k}]
     set m [expr {$k % 2 ? -1 : 1}]
@@ -176,7 +181,13 @@ proc ckpt {k} {
     set X [list apply {{c m u} { expr {$c + $m * $u} }} $c $m]
     set op [off $w_cp $l_cp]
     set on [off $w_cn $l_cn]
-    set or [off $w_rs $l_mn]
+    set or [off $w_sr $l_mn]
+    # the data device is narrower than the restore device beside it, so its gate
+    # sits 0.03 further out to clear the wider diffusion, and both take a single
+    # contact on the shared SQ diffusion, 0.345 apart in y, since their contact
+    # columns are then only 0.03 apart in x
+    set od [expr {$or + 2 * $or + 0.03}]
+    set rd [expr {$r - 0.345}]
     set oa [off $w_al $l_mn]
 
     # latch: pull-ups share VDD, pull-downs share VSS, g2 is CQB and g3 is CQ
@@ -205,34 +216,38 @@ proc ckpt {k} {
     m1 $c $n $c $vss
 
     # restore row: Q g2 SQ R VSS R SQB g3 QB
-    fet n "MSQ\[$k\]" $w_rs $l_mn [{*}$X [expr {-3 * $or}]] $r
-    fet n "MSQR\[$k\]" $w_rs $l_mn [{*}$X [expr {-$or}]] $r
-    fet n "MSQBR\[$k\]" $w_rs $l_mn [{*}$X $or] $r
-    fet n "MSQB\[$k\]" $w_rs $l_mn [{*}$X [expr {3 * $or}]] $r
+    fet n "MSQ\[$k\]" $w_sd $l_mn [{*}$X [expr {-$od}]] $rd diffcov 20
+    fet n "MSQR\[$k\]" $w_sr $l_mn [{*}$X [expr {-$or}]] $r diffcov 20
+    fet n "MSQBR\[$k\]" $w_sr $l_mn [{*}$X $or] $r diffcov 20
+    fet n "MSQB\[$k\]" $w_sd $l_mn [{*}$X $od] $rd diffcov 20
     m1 $c $vss $c $r
+    foreach s {-1 1} {
+        set x1 [{*}$X [expr {$s * 2 * $or}]]
+        set x2 [{*}$X [expr {$s * ($od - $or)}]]
+        rect m1 [expr {min($x1, $x2) - 0.13}] [expr {$rd - 0.13}] [expr {max($x1, $x2) + 0.13}] [expr {$r + 0.13}]
+    }
     # g2 and g3 step out from the latch to the restore gates, then on down to the
     # allocate rows, where they feed the passes' checkpoint side
-    set top_r [expr {$r + $w_rs / 2.0 + 0.18}]
+    set top_r [expr {$rd + $w_sd / 2.0 + 0.18}]
     foreach s {-1 1} {
         set xl [{*}$X [expr {$s * $on}]]
-        set xr [{*}$X [expr {$s * 3 * $or}]]
+        set xr [{*}$X [expr {$s * $od}]]
         po $xl [expr {$n - 0.2}] $xl $jog
         po $xl $jog $xr $jog
         po $xr $jog $xr $top_r
     }
-    set xg2 [{*}$X [expr {-3 * $or}]]
-    set xg3 [{*}$X [expr {3 * $or}]]
+    set xg2 [{*}$X [expr {-$od}]]
+    set xg3 [{*}$X $od]
     po $xg2 [expr {$r - 0.47}] $xg2 $a2
     po $xg3 [expr {$r - 0.47}] $xg3 $a1
     # RESTORE: both gates joined below the row, one contact, via column at ck_shift
     set xcol [expr {$c + $ck_shift}]
-    set u_col [expr {$m * $ck_shift}]
-    set xrc [{*}$X [expr {$u_col < 0 ? -0.2 : 0.2}]]
+    set xrc $c
     foreach s {-1 1} {
         set xg [{*}$X [expr {$s * $or}]]
         po $xg [expr {$r - 0.47}] $xg $rc
     }
-    po [{*}$X [expr {-$or}]] $rc [{*}$X $or] $rc
+    rect poly [expr {$c - $or - 0.065}] [expr {$rc - 0.15}] [expr {$c + $or + 0.065}] [expr {$rc + 0.15}]
     pcont $xrc $rc h
     m1 $xrc $rc $xcol $rc
     via1 $xcol $rc
@@ -254,8 +269,8 @@ proc ckpt {k} {
     pcont [{*}$X -0.665] $a2 v
     m1 [{*}$X -0.665] $a2 [{*}$X [expr {-$oa}]] $a2
     # storage nodes: Q at the far end of the restore row, QB at the near end
-    set xq [{*}$X [expr {-4 * $or}]]
-    set xqb [{*}$X [expr {4 * $or}]]
+    set xq [{*}$X [expr {-$od - $or}]]
+    set xqb [{*}$X [expr {$od + $or}]]
     m1 $xq $r $xq $a2
     m1 $xq $a1 [{*}$X [expr {-$oa}]] $a1
     m1 $xqb $r $xqb $a2
@@ -273,6 +288,15 @@ proc ckpt {k} {
 
 set nodes {}
 for {set k 0} {$k < 4} {incr k} { lappend nodes [ckpt $k] }
+
+# neighbouring restore rows end 0.45 apart on the same node, closer than the diffusion
+# space, so their end diffusions are joined
+set rd [expr {$r - 0.345}]
+foreach {i j side} {0 1 1 1 2 0 2 3 1} {
+    set x1 [lindex $nodes $i $side]
+    set x2 [lindex $nodes $j $side]
+    rect ndiff $x1 [expr {$rd - $w_sd / 2.0}] $x2 [expr {$rd + $w_sd / 2.0}]
+}
 
 # main latch: pull-ups share VDD, pull-downs share VSS, nodes on bars clear of the
 # cross-coupling contacts

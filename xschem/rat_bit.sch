@@ -25,13 +25,13 @@ C {lab_pin.sym} 20 130 0 0 {name=l5 lab=QB}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=Q}
 C {lab_pin.sym} 20 190 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 160 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MPU1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MPU1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} -20 320 0 0 {name=l10 lab=QB}
 C {lab_pin.sym} 20 350 0 0 {name=l11 lab=Q}
 C {lab_pin.sym} 20 320 0 0 {name=l12 lab=VDD}
-T {main pull-up, sets the 0.7 ns rise at ss and holds Q against the checkpoint pull-down} 60 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MPU2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {main pull-up, wide enough for the flipped node to rise on the drawn cell's wire, narrow enough to lose to the write pass and restore pair} 60 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MPU2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} -20 480 0 0 {name=l14 lab=Q}
 C {lab_pin.sym} 20 510 0 0 {name=l15 lab=QB}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 520 -30 0 0 {name=l17 lab=Q}
 C {lab_pin.sym} 480 0 0 0 {name=l18 lab=WWL[1:0]}
 C {lab_pin.sym} 520 30 0 0 {name=l19 lab=WBL[1:0]}
 C {lab_pin.sym} 520 0 0 0 {name=l20 lab=VSS}
-T {write pass, holds Q at 0.12 V against the pull-up at sf 1.01 V} 560 -20 0 0 0.2 0.2 {}
+T {write pass, keeps 0.31 V of write margin over the main pull-up at sf 1.01 V} 560 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 160 0 0 {name=MWQB[1:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 130 0 0 {name=l21 lab=QB}
 C {lab_pin.sym} 480 160 0 0 {name=l22 lab=WWL[1:0]}
@@ -101,23 +101,24 @@ C {lab_pin.sym} 1520 450 0 0 {name=l61 lab=QB}
 C {lab_pin.sym} 1480 480 0 0 {name=l62 lab=ALLOC[3:0]}
 C {lab_pin.sym} 1520 510 0 0 {name=l63 lab=CQB[3:0]}
 C {lab_pin.sym} 1520 480 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MSQ[3:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MSQ[3:0] l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l65 lab=Q}
 C {lab_pin.sym} 1980 0 0 0 {name=l66 lab=CQB[3:0]}
 C {lab_pin.sym} 2020 30 0 0 {name=l67 lab=SQ[3:0]}
 C {lab_pin.sym} 2020 0 0 0 {name=l68 lab=VSS}
-T {restore pair, gate-isolated, holds Q at 0.2 V against the pull-up at sf 1.01 V} 2060 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 160 0 0 {name=MSQR[3:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {restore data device, gate-isolated, its gate loads the checkpoint node and its drain Q, so it stays narrower than the restore device} 2060 -20 0 0 0.2 0.2 {}
+T {restore device, its gate loads only RESTORE, and the pair keeps 0.35 V of restore margin at sf and fs 1.01 V} 2060 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 160 0 0 {name=MSQR[3:0] l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 130 0 0 {name=l69 lab=SQ[3:0]}
 C {lab_pin.sym} 1980 160 0 0 {name=l70 lab=RESTORE[3:0]}
 C {lab_pin.sym} 2020 190 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 2020 160 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 320 0 0 {name=MSQB[3:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 320 0 0 {name=MSQB[3:0] l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 290 0 0 {name=l73 lab=QB}
 C {lab_pin.sym} 1980 320 0 0 {name=l74 lab=CQ[3:0]}
 C {lab_pin.sym} 2020 350 0 0 {name=l75 lab=SQB[3:0]}
 C {lab_pin.sym} 2020 320 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 480 0 0 {name=MSQBR[3:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 480 0 0 {name=MSQBR[3:0] l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 450 0 0 {name=l77 lab=SQB[3:0]}
 C {lab_pin.sym} 1980 480 0 0 {name=l78 lab=RESTORE[3:0]}
 C {lab_pin.sym} 2020 510 0 0 {name=l79 lab=VSS}
