@@ -14,9 +14,9 @@ set w_sd 1.2  ;# restore data device, gate on CQB or CQ
 set w_sr 1.6  ;# restore device, gate on RESTORE
 set l_mn 0.13 ;# every other length
 
-# pitch of the upper and lower Q/QB bus pairs
-set p_u 0.37
-set p_l 0.37
+# pitch of the upper and lower Q/QB bus pairs, 0.18 over the minimum to cut the Q-QB coupling
+set p_u 0.55
+set p_l 0.55
 
 # cell pitch in x and the column plan (x only, so size changes move rows, not columns)
 set width 12.1
@@ -90,12 +90,17 @@ proc wire {layer x1 y1 x2 y2 {w 0.16}} {
 }
 proc m1 {x1 y1 x2 y2} { wire m1 $x1 $y1 $x2 $y2 0.16 }
 proc po {x1 y1 x2 y2} { wire poly $x1 $y1 $x2 $y2 0.13 }
-# a via column pad in metal2, 0.3 wide, from y1 to y2
+# a via column in metal2 from y1 to y2: a 0.3 wide pad when short, else a minimum wire,
+# which keeps the long columns farther from the bitlines beside them
 proc col {x y1 y2} {
     set lo [expr {min($y1, $y2) - 0.1}]
     set hi [expr {max($y1, $y2) + 0.1}]
-    if {$hi - $lo < 0.48} { set hi [expr {$lo + 0.48}] }
-    rect m2 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
+    if {$hi - $lo < 0.72} {
+        if {$hi - $lo < 0.48} { set hi [expr {$lo + 0.48}] }
+        rect m2 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
+    } else {
+        rect m2 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+    }
 }
 proc pin {name layer x1 y1 x2 y2 {port 0}} {
     box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
@@ -133,28 +138,35 @@ set y_r1 [expr {$y_qbl + 0.22 + $w_rd / 2.0}]
 set y_w1 [expr {$y_qbl + 0.22 + $w_wr / 2.0}]
 set y_c1 [expr {max($y_r1 + $w_rd / 2.0 + 0.51, $y_w1 + $w_wr / 2.0 + 0.22)}]
 set y_rv [expr {$y_c1 + 0.41}]
-set height [grid [expr {ceil(($y_rv + 0.365 + $d_qbb) * 100.0) / 100.0}]]
+# the upper QB bus sits 0.1 farther from the VSS line below it than the rules need,
+# which takes 0.6 fF off QB
+set height [grid [expr {ceil(($y_rv + 0.465 + $d_qbb) * 100.0) / 100.0}]]
 foreach v {d_p d_t1 d_t2 d_pm d_t1m d_t2m d_n d_nm d_vss d_jog d_r d_rc d_a1 d_a2 d_ac d_qb d_qbb} {
     set [string range $v 2 end] [grid [expr {$height - [set $v]}]]
 }
 foreach v {y_c2 y_r2 y_w2 y_ql y_qbl y_r1 y_w1 y_c1 y_rv} { set $v [grid [set $v]] }
-set y_jl [grid [expr {$qbb - 0.37}]]
+set y_jl $y_rv
 puts "rat_bit pitch $width $height"
 
-# metal3 lines: read lines stack up from the bottom rail at the minimum pitch. ALLOC and RESTORE lines
-# run the length of the array, so they are spread over the rest of the height to cut
-# their coupling: ALLOC lines between the read via columns and the RESTORE contacts,
-# RESTORE lines from their contacts up to the top rail
-set m3 {RWL[1] RWL[3] RWL[5] WWL[0] WWL[1] RWL[0] RWL[2] RWL[4]
-        ALLOC[0] ALLOC[1] ALLOC[2] ALLOC[3] RESTORE[0] RESTORE[1] RESTORE[2] RESTORE[3]}
+# metal3 lines, spread over the height to cut their coupling. The row 1 read lines share
+# via tracks with the ALLOC columns and must stay below the ALLOC contacts, and ALLOC[1]
+# and ALLOC[2] share theirs with RESTORE and must stay below the RESTORE contacts. These
+# and the other read and write lines fill the lower part at one pitch. ALLOC[0], ALLOC[3]
+# and the RESTORE lines fill the upper part at a wider one, ordered so that the columns
+# beside the closest bitlines stay short.
+set m3 {RWL[1] RWL[3] RWL[5] WWL[0] WWL[1] RWL[0] RWL[2] RWL[4] ALLOC[1] ALLOC[2]
+        ALLOC[3] ALLOC[0] RESTORE[3] RESTORE[1] RESTORE[0] RESTORE[2]}
+set p_lo [expr {($ac - 0.455) / 7.5}]
+set p_up [expr {($height - $ac + 0.455 - 2 * $p_lo) / 6.5}]
 set i 0
-foreach line [lrange $m3 0 7] { set y3($line) [grid [expr {0.43 + 0.41 * $i}]]; incr i }
-set y_a0 [expr {max($y3(RWL\[4\]) + 0.41, $y_c1 + 0.455)}]
-set p_a [expr {($rc - 0.455 - $y_a0) / 3.0}]
-set p_r [expr {($height - 0.305 - $rc) / 3.0}]
-for {set j 0} {$j < 4} {incr j} {
-    set y3(ALLOC\[$j\]) [grid [expr {$y_a0 + $p_a * $j}]]
-    set y3(RESTORE\[$j\]) [grid [expr {$rc + $p_r * $j}]]
+foreach line $m3 {
+    if {$i < 10} {
+        set y [expr {$p_lo / 2.0 + $p_lo * $i}]
+    } else {
+        set y [expr {$ac - 0.455 + 2 * $p_lo + $p_up * ($i - 9)}]
+    }
+    set y3($line) [grid $y]
+    incr i
 }
 
 cellname rename (UNNAMED) rat_bit
@@ -170,11 +182,20 @@ for {set x 0.5} {$x < $width - 0.3} {set x [expr {$x + 1.0}]} {
 }
 rect nwell -0.24 [expr {$height - $d_nw}] [expr {$width + 0.24}] [expr {$height + 0.39}]
 
+# via tracks of the read ports and write passes; RESTORE[1] and RESTORE[2] share the ALLOC
+# track of their column, RESTORE[0] climbs above the Q strap and RESTORE[3] above the
+# WWL[0] column
+set o_rd [off $w_rd $l_mn]
+set x_qs [expr {$s0 + 4 * $o_rd}]
+set x_wr [expr {$s0 + 9.49}]
+set x_w0 [expr {$x_wr - 0.41}]
+set x_rs [list $x_qs [expr {$ck_x0 + $ck_pitch + $ck_shift}] [expr {$ck_x0 + 2 * $ck_pitch + $ck_shift}] $x_w0]
+
 # checkpoint column k: latch, restore pair and allocate passes, mirrored in x for odd k
 # so that neighbours meet with the same storage node (Q or QB) on the restore row
 proc ckpt {k} {
     global w_cn l_cn w_cp l_cp w_al w_sd w_sr l_mn ck_x0 ck_pitch ck_shift
-    global p t1 t2 n vss jog r rc a1 a2 ac y3 height
+    global p t1 t2 n vss jog r rc a1 a2 ac y3 height x_rs
     set c [expr {$ck_x0 + $ck_pitch * $k}]
     set m [expr {$k % 2 ? -1 : 1}]
     # x of local offset u; positive u is the QB side of the column
@@ -240,25 +261,35 @@ proc ckpt {k} {
     set xg3 [{*}$X $od]
     po $xg2 [expr {$r - 0.47}] $xg2 $a2
     po $xg3 [expr {$r - 0.47}] $xg3 $a1
-    # RESTORE: both gates joined below the row, one contact, via column at ck_shift
-    set xcol [expr {$c + $ck_shift}]
-    set xrc $c
+    # RESTORE: both gates joined below the row, one contact in the middle
     foreach s {-1 1} {
         set xg [{*}$X [expr {$s * $or}]]
         po $xg [expr {$r - 0.47}] $xg $rc
     }
     rect poly [expr {$c - $or - 0.065}] [expr {$rc - 0.15}] [expr {$c + $or + 0.065}] [expr {$rc + 0.15}]
-    pcont $xrc $rc h
-    m1 $xrc $rc $xcol $rc
-    via1 $xcol $rc
-    via2 $xcol $y3(RESTORE\[$k\])
-    col $xcol $rc $y3(RESTORE\[$k\])
+    pcont $c $rc h
+    set xt [lindex $x_rs $k]
+    m1 $c $rc $xt $rc
+    if {$k == 3} {
+        # the WWL[0] track is too narrow for a column pad
+        via1 $xt $rc v
+        wire m2 $xt $rc $xt $y3(RESTORE\[$k\]) 0.2
+    } else {
+        via1 $xt $rc
+        col $xt $rc $y3(RESTORE\[$k\])
+    }
+    via2 $xt $y3(RESTORE\[$k\])
+    # a short lead needs a pad to meet the metal1 area rule
+    if {abs($xt - $c) < 0.3} {
+        rect m1 [expr {$xt - 0.16}] [expr {$rc - 0.16}] [expr {$xt + 0.16}] [expr {$rc + 0.16}]
+    }
 
     # allocate passes: A1 = Q ALLOC CQ, A2 = CQB ALLOC QB, one ALLOC gate through both
     fet n "MAQ\[$k\]" $w_al $l_mn $c $a1
     fet n "MAQB\[$k\]" $w_al $l_mn $c $a2
     po $c [expr {$a2 - 0.15}] $c $ac
     pcont $c $ac h
+    set xcol [expr {$c + $ck_shift}]
     m1 $c $ac $xcol $ac
     via1 $xcol $ac
     via2 $xcol $y3(ALLOC\[$k\])
@@ -395,7 +426,6 @@ proc readport {i s y row} {
         pcont $xg $ybus h
     }
 }
-set o_rd [off $w_rd $l_mn]
 set pitch_rd [expr {10 * $o_rd}]
 foreach {i s y row} [list 0 $s0 $y_r1 1 2 [expr {$s0 + $pitch_rd}] $y_r1 1 4 [expr {$s0 + 2 * $pitch_rd}] $y_r1 1 \
         1 [expr {$s0 + 6 * $o_rd}] $y_r2 2 3 [expr {$s0 + 16 * $o_rd}] $y_r2 2 5 [expr {$s0 + 26 * $o_rd}] $y_r2 2] {
@@ -404,9 +434,7 @@ foreach {i s y row} [list 0 $s0 $y_r1 1 2 [expr {$s0 + $pitch_rd}] $y_r1 1 4 [ex
 }
 
 # read-row buses: Q nearer row 2, QB nearer row 1
-set x_qs [expr {$s0 + 4 * $o_rd}]
 set x_qbs [expr {$s0 + 30 * $o_rd}]
-set x_wr [expr {$s0 + 9.49}]
 m1 $x_qs $y_ql [expr {$x_wr + 4 * $o_rd}] $y_ql
 m1 [expr {$s0 + 3 * $o_rd}] $y_qbl [expr {$x_wr + 2 * $o_rd}] $y_qbl
 m1 0 $y_rv [expr {$xm + 0.25}] $y_rv
@@ -414,7 +442,6 @@ m1 0 $y_rv [expr {$xm + 0.25}] $y_rv
 # write passes: WBLB0 WWL0 QB WWL1 WBLB1 in row 1, WBL0 WWL0 Q WWL1 WBL1 in row 2,
 # each gate led out to a via column that spans both rows
 set o_wr [off $w_wr $l_mn]
-set x_w0 [expr {$x_wr - 0.41}]
 set x_w1 [expr {$x_wr + 1.94}]
 foreach {row y x0 yc nm0 nm1 bus} [list 1 $y_w1 $x_wr $y_c1 MWQB\[0\] MWQB\[1\] $y_qbl \
         2 $y_w2 [expr {$x_wr + 2 * $o_wr}] $y_c2 MWQ\[0\] MWQ\[1\] $y_ql] {
