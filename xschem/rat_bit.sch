@@ -41,7 +41,7 @@ C {lab_pin.sym} 520 -30 0 0 {name=l17 lab=Q}
 C {lab_pin.sym} 480 0 0 0 {name=l18 lab=WWL[1:0]}
 C {lab_pin.sym} 520 30 0 0 {name=l19 lab=WBL[1:0]}
 C {lab_pin.sym} 520 0 0 0 {name=l20 lab=VSS}
-T {write pass, keeps 0.31 V of write margin over the main pull-up at sf 1.01 V} 560 -20 0 0 0.2 0.2 {}
+T {write pass, keeps 0.29 V of write margin over the main pull-up at sf 1.01 V} 560 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 160 0 0 {name=MWQB[1:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 130 0 0 {name=l21 lab=QB}
 C {lab_pin.sym} 480 160 0 0 {name=l22 lab=WWL[1:0]}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1980 0 0 0 {name=l66 lab=CQB[3:0]}
 C {lab_pin.sym} 2020 30 0 0 {name=l67 lab=SQ[3:0]}
 C {lab_pin.sym} 2020 0 0 0 {name=l68 lab=VSS}
 T {restore data device, gate-isolated, its gate loads the checkpoint node and its drain Q, so it stays narrower than the restore device} 2060 -20 0 0 0.2 0.2 {}
-T {restore device, its gate loads only RESTORE, and the pair keeps 0.35 V of restore margin at sf and fs 1.01 V} 2060 140 0 0 0.2 0.2 {}
+T {restore device, its gate loads only RESTORE, and the pair keeps 0.34 V of restore margin at sf and fs 1.01 V} 2060 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 160 0 0 {name=MSQR[3:0] l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 130 0 0 {name=l69 lab=SQ[3:0]}
 C {lab_pin.sym} 1980 160 0 0 {name=l70 lab=RESTORE[3:0]}
