@@ -2,7 +2,7 @@
 
 # device sizes, kept equal to xschem/rat_bit.sch
 set w_pd 0.6  ;# main pull-down
-set w_pu 0.4  ;# main pull-up
+set w_pu 0.6  ;# main pull-up
 set w_wr 0.8  ;# write pass
 set w_rd 0.5  ;# read stack
 set w_cn 0.15 ;# checkpoint pull-down
@@ -10,16 +10,21 @@ set l_cn 0.5
 set w_cp 0.15 ;# checkpoint pull-up
 set l_cp 0.2
 set w_al 0.15 ;# allocate pass
-set w_rs 0.8  ;# restore pair
+set w_sd 1.2  ;# restore data device, gate on CQB or CQ
+set w_sr 1.6  ;# restore device, gate on RESTORE
 set l_mn 0.13 ;# every other length
+
+# pitch of the upper and lower Q/QB bus pairs, 0.18 over the minimum to cut the Q-QB coupling
+set p_u 0.55
+set p_l 0.55
 
 # cell pitch in x and the column plan (x only, so size changes move rows, not columns)
 set width 12.1
 set s0 0.45           ;# left bitline of read port 0
-set ck_x0 1.41        ;# first checkpoint column
+set ck_x0 1.44        ;# first checkpoint column
 set ck_pitch 2.55
 set main_x 11.1        ;# main latch centre
-set ck_shift -0.45    ;# checkpoint via column relative to its column centre
+set ck_shift -0.48    ;# checkpoint via column relative to its column centre
 
 # helpers
 proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -34,7 +39,7 @@ proc pad {w} { expr {$w < 0.3 ? 0.08 : $w / 2.0 - 0.07} }
 proc diffh {w} { expr {max($w / 2.0, 0.15)} }
 
 # one device with its gate centred at x y
-proc fet {kind name w l x y} {
+proc fet {kind name w l x y args} {
     set hx [expr {[off $w $l] + 0.15}]
     set hy [expr {max($w / 2.0 + 0.18, 0.15)}]
     if {$kind eq "p"} {
@@ -45,7 +50,7 @@ proc fet {kind name w l x y} {
     set y0 [grid [expr {$y - $hy}]]
     box ${x0}um ${y0}um ${x0}um ${y0}um
     magic::gencell sg13g2::sg13_lv_${kind}mos $name w $w l $l nf 1 guard 0 \
-        topc 0 botc 0 viasrc 0 viadrn 0 viagate 0
+        topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 {*}$args
     select cell $name
     lassign [box values] bx1 by1 bx2 by2
     if {abs(($bx1 + $bx2) / 2.0 - $x) > 0.003 || abs(($by1 + $by2) / 2.0 - $y) > 0.003} {
@@ -85,12 +90,17 @@ proc wire {layer x1 y1 x2 y2 {w 0.16}} {
 }
 proc m1 {x1 y1 x2 y2} { wire m1 $x1 $y1 $x2 $y2 0.16 }
 proc po {x1 y1 x2 y2} { wire poly $x1 $y1 $x2 $y2 0.13 }
-# a via column pad in metal2, 0.3 wide, from y1 to y2
+# a via column in metal2 from y1 to y2: a 0.3 wide pad when short, else a minimum wire,
+# which keeps the long columns farther from the bitlines beside them
 proc col {x y1 y2} {
     set lo [expr {min($y1, $y2) - 0.1}]
     set hi [expr {max($y1, $y2) + 0.1}]
-    if {$hi - $lo < 0.48} { set hi [expr {$lo + 0.48}] }
-    rect m2 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
+    if {$hi - $lo < 0.72} {
+        if {$hi - $lo < 0.48} { set hi [expr {$lo + 0.48}] }
+        rect m2 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
+    } else {
+        rect m2 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+    }
 }
 proc pin {name layer x1 y1 x2 y2 {port 0}} {
     box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
@@ -111,45 +121,52 @@ set d_n [expr {max($d_t2 + 0.22 + [diffh $w_cn], $d_nw + 0.31 + [diffh $w_cn])}]
 set d_nm [expr {max($d_t2m + 0.22 + $w_pd / 2.0, $d_nw + 0.31 + $w_pd / 2.0)}]
 set d_vss [expr {$d_n + [pad $w_cn] + 0.26}]
 set d_jog [expr {$d_n + [diffh $w_cn] + 0.135}]
-set d_r [expr {max($d_vss + 0.26 + [pad $w_rs], $d_jog + 0.425 + $w_rs / 2.0)}]
-set d_rc [expr {$d_r + $w_rs / 2.0 + 0.22}]
+set d_r [expr {max($d_vss + 0.26 + [pad $w_sr], $d_jog + 0.425 + $w_sr / 2.0)}]
+set d_rc [expr {$d_r + $w_sr / 2.0 + 0.22}]
 set d_a1 [expr {$d_rc + 0.33 + 0.18 + $w_al / 2.0}]
 set d_a2 [expr {$d_a1 + 2 * [diffh $w_al] + 0.21}]
 set d_ac [expr {$d_a2 + max([diffh $w_al] + 0.22, 0.415)}]
 set d_qb [expr {$d_ac + 0.37}]
-set d_qbb [expr {$d_qb + 0.37}]
+set d_qbb [expr {$d_qb + $p_u}]
 
 set y_c2 0.48
 set y_r2 [expr {$y_c2 + 0.51 + $w_rd / 2.0}]
 set y_w2 [expr {$y_c2 + 0.22 + $w_wr / 2.0}]
 set y_ql [expr {max($y_r2 + $w_rd / 2.0, $y_w2 + $w_wr / 2.0) + 0.22}]
-set y_qbl [expr {$y_ql + 0.37}]
+set y_qbl [expr {$y_ql + $p_l}]
 set y_r1 [expr {$y_qbl + 0.22 + $w_rd / 2.0}]
 set y_w1 [expr {$y_qbl + 0.22 + $w_wr / 2.0}]
 set y_c1 [expr {max($y_r1 + $w_rd / 2.0 + 0.51, $y_w1 + $w_wr / 2.0 + 0.22)}]
 set y_rv [expr {$y_c1 + 0.41}]
-set height [grid [expr {ceil(($y_rv + 0.365 + $d_qbb) * 100.0) / 100.0}]]
+# the upper QB bus sits 0.1 farther from the VSS line below it than the rules need,
+# which takes 0.6 fF off QB
+set height [grid [expr {ceil(($y_rv + 0.465 + $d_qbb) * 100.0) / 100.0}]]
 foreach v {d_p d_t1 d_t2 d_pm d_t1m d_t2m d_n d_nm d_vss d_jog d_r d_rc d_a1 d_a2 d_ac d_qb d_qbb} {
     set [string range $v 2 end] [grid [expr {$height - [set $v]}]]
 }
 foreach v {y_c2 y_r2 y_w2 y_ql y_qbl y_r1 y_w1 y_c1 y_rv} { set $v [grid [set $v]] }
-set y_jl [grid [expr {$qbb - 0.37}]]
+set y_jl $y_rv
 puts "rat_bit pitch $width $height"
 
-# metal3 lines: read lines stack up from the bottom rail at the minimum pitch. ALLOC and RESTORE lines
-# run the length of the array, so they are spread over the rest of the height to cut
-# their coupling: ALLOC lines between the read via columns and the RESTORE contacts,
-# RESTORE lines from their contacts up to the top rail
-set m3 {RWL[1] RWL[3] RWL[5] WWL[0] WWL[1] RWL[0] RWL[2] RWL[4]
-        ALLOC[0] ALLOC[1] ALLOC[2] ALLOC[3] RESTORE[0] RESTORE[1] RESTORE[2] RESTORE[3]}
+# metal3 lines, spread over the height to cut their coupling. The row 1 read lines share
+# via tracks with the ALLOC columns and must stay below the ALLOC contacts, and ALLOC[1]
+# and ALLOC[2] share theirs with RESTORE and must stay below the RESTORE contacts. These
+# and the other read and write lines fill the lower part at one pitch. ALLOC[0], ALLOC[3]
+# and the RESTORE lines fill the upper part at a wider one, ordered so that the columns
+# beside the closest bitlines stay short.
+set m3 {RWL[1] RWL[3] RWL[5] WWL[0] WWL[1] RWL[0] RWL[2] RWL[4] ALLOC[1] ALLOC[2]
+        ALLOC[3] ALLOC[0] RESTORE[3] RESTORE[1] RESTORE[0] RESTORE[2]}
+set p_lo [expr {($ac - 0.455) / 7.5}]
+set p_up [expr {($height - $ac + 0.455 - 2 * $p_lo) / 6.5}]
 set i 0
-foreach line [lrange $m3 0 7] { set y3($line) [grid [expr {0.43 + 0.41 * $i}]]; incr i }
-set y_a0 [expr {max($y3(RWL\[4\]) + 0.41, $y_c1 + 0.455)}]
-set p_a [expr {($rc - 0.455 - $y_a0) / 3.0}]
-set p_r [expr {($height - 0.305 - $rc) / 3.0}]
-for {set j 0} {$j < 4} {incr j} {
-    set y3(ALLOC\[$j\]) [grid [expr {$y_a0 + $p_a * $j}]]
-    set y3(RESTORE\[$j\]) [grid [expr {$rc + $p_r * $j}]]
+foreach line $m3 {
+    if {$i < 10} {
+        set y [expr {$p_lo / 2.0 + $p_lo * $i}]
+    } else {
+        set y [expr {$ac - 0.455 + 2 * $p_lo + $p_up * ($i - 9)}]
+    }
+    set y3($line) [grid $y]
+    incr i
 }
 
 cellname rename (UNNAMED) rat_bit
@@ -165,18 +182,33 @@ for {set x 0.5} {$x < $width - 0.3} {set x [expr {$x + 1.0}]} {
 }
 rect nwell -0.24 [expr {$height - $d_nw}] [expr {$width + 0.24}] [expr {$height + 0.39}]
 
+# via tracks of the read ports and write passes; RESTORE[1] and RESTORE[2] share the ALLOC
+# track of their column, RESTORE[0] climbs above the Q strap and RESTORE[3] above the
+# WWL[0] column
+set o_rd [off $w_rd $l_mn]
+set x_qs [expr {$s0 + 4 * $o_rd}]
+set x_wr [expr {$s0 + 9.49}]
+set x_w0 [expr {$x_wr - 0.41}]
+set x_rs [list $x_qs [expr {$ck_x0 + $ck_pitch + $ck_shift}] [expr {$ck_x0 + 2 * $ck_pitch + $ck_shift}] $x_w0]
+
 # checkpoint column k: latch, restore pair and allocate passes, mirrored in x for odd k
 # so that neighbours meet with the same storage node (Q or QB) on the restore row
 proc ckpt {k} {
-    global w_cn l_cn w_cp l_cp w_al w_rs l_mn ck_x0 ck_pitch ck_shift
-    global p t1 t2 n vss jog r rc a1 a2 ac y3 height
+    global w_cn l_cn w_cp l_cp w_al w_sd w_sr l_mn ck_x0 ck_pitch ck_shift
+    global p t1 t2 n vss jog r rc a1 a2 ac y3 height x_rs
     set c [expr {$ck_x0 + $ck_pitch * $k}]
     set m [expr {$k % 2 ? -1 : 1}]
     # x of local offset u; positive u is the QB side of the column
     set X [list apply {{c m u} { expr {$c + $m * $u} }} $c $m]
     set op [off $w_cp $l_cp]
     set on [off $w_cn $l_cn]
-    set or [off $w_rs $l_mn]
+    set or [off $w_sr $l_mn]
+    # the data device is narrower than the restore device beside it, so its gate
+    # sits 0.03 further out to clear the wider diffusion, and both take a single
+    # contact on the shared SQ diffusion, 0.345 apart in y, since their contact
+    # columns are then only 0.03 apart in x
+    set od [expr {$or + 2 * $or + 0.03}]
+    set rd [expr {$r - 0.345}]
     set oa [off $w_al $l_mn]
 
     # latch: pull-ups share VDD, pull-downs share VSS, g2 is CQB and g3 is CQ
@@ -205,45 +237,59 @@ proc ckpt {k} {
     m1 $c $n $c $vss
 
     # restore row: Q g2 SQ R VSS R SQB g3 QB
-    fet n "MSQ\[$k\]" $w_rs $l_mn [{*}$X [expr {-3 * $or}]] $r
-    fet n "MSQR\[$k\]" $w_rs $l_mn [{*}$X [expr {-$or}]] $r
-    fet n "MSQBR\[$k\]" $w_rs $l_mn [{*}$X $or] $r
-    fet n "MSQB\[$k\]" $w_rs $l_mn [{*}$X [expr {3 * $or}]] $r
+    fet n "MSQ\[$k\]" $w_sd $l_mn [{*}$X [expr {-$od}]] $rd diffcov 20
+    fet n "MSQR\[$k\]" $w_sr $l_mn [{*}$X [expr {-$or}]] $r diffcov 20
+    fet n "MSQBR\[$k\]" $w_sr $l_mn [{*}$X $or] $r diffcov 20
+    fet n "MSQB\[$k\]" $w_sd $l_mn [{*}$X $od] $rd diffcov 20
     m1 $c $vss $c $r
+    foreach s {-1 1} {
+        set x1 [{*}$X [expr {$s * 2 * $or}]]
+        set x2 [{*}$X [expr {$s * ($od - $or)}]]
+        rect m1 [expr {min($x1, $x2) - 0.13}] [expr {$rd - 0.13}] [expr {max($x1, $x2) + 0.13}] [expr {$r + 0.13}]
+    }
     # g2 and g3 step out from the latch to the restore gates, then on down to the
     # allocate rows, where they feed the passes' checkpoint side
-    set top_r [expr {$r + $w_rs / 2.0 + 0.18}]
+    set top_r [expr {$rd + $w_sd / 2.0 + 0.18}]
     foreach s {-1 1} {
         set xl [{*}$X [expr {$s * $on}]]
-        set xr [{*}$X [expr {$s * 3 * $or}]]
+        set xr [{*}$X [expr {$s * $od}]]
         po $xl [expr {$n - 0.2}] $xl $jog
         po $xl $jog $xr $jog
         po $xr $jog $xr $top_r
     }
-    set xg2 [{*}$X [expr {-3 * $or}]]
-    set xg3 [{*}$X [expr {3 * $or}]]
+    set xg2 [{*}$X [expr {-$od}]]
+    set xg3 [{*}$X $od]
     po $xg2 [expr {$r - 0.47}] $xg2 $a2
     po $xg3 [expr {$r - 0.47}] $xg3 $a1
-    # RESTORE: both gates joined below the row, one contact, via column at ck_shift
-    set xcol [expr {$c + $ck_shift}]
-    set u_col [expr {$m * $ck_shift}]
-    set xrc [{*}$X [expr {$u_col < 0 ? -0.2 : 0.2}]]
+    # RESTORE: both gates joined below the row, one contact in the middle
     foreach s {-1 1} {
         set xg [{*}$X [expr {$s * $or}]]
         po $xg [expr {$r - 0.47}] $xg $rc
     }
-    po [{*}$X [expr {-$or}]] $rc [{*}$X $or] $rc
-    pcont $xrc $rc h
-    m1 $xrc $rc $xcol $rc
-    via1 $xcol $rc
-    via2 $xcol $y3(RESTORE\[$k\])
-    col $xcol $rc $y3(RESTORE\[$k\])
+    rect poly [expr {$c - $or - 0.065}] [expr {$rc - 0.15}] [expr {$c + $or + 0.065}] [expr {$rc + 0.15}]
+    pcont $c $rc h
+    set xt [lindex $x_rs $k]
+    m1 $c $rc $xt $rc
+    if {$k == 3} {
+        # the WWL[0] track is too narrow for a column pad
+        via1 $xt $rc v
+        wire m2 $xt $rc $xt $y3(RESTORE\[$k\]) 0.2
+    } else {
+        via1 $xt $rc
+        col $xt $rc $y3(RESTORE\[$k\])
+    }
+    via2 $xt $y3(RESTORE\[$k\])
+    # a short lead needs a pad to meet the metal1 area rule
+    if {abs($xt - $c) < 0.3} {
+        rect m1 [expr {$xt - 0.16}] [expr {$rc - 0.16}] [expr {$xt + 0.16}] [expr {$rc + 0.16}]
+    }
 
     # allocate passes: A1 = Q ALLOC CQ, A2 = CQB ALLOC QB, one ALLOC gate through both
     fet n "MAQ\[$k\]" $w_al $l_mn $c $a1
     fet n "MAQB\[$k\]" $w_al $l_mn $c $a2
     po $c [expr {$a2 - 0.15}] $c $ac
     pcont $c $ac h
+    set xcol [expr {$c + $ck_shift}]
     m1 $c $ac $xcol $ac
     via1 $xcol $ac
     via2 $xcol $y3(ALLOC\[$k\])
@@ -254,8 +300,8 @@ proc ckpt {k} {
     pcont [{*}$X -0.665] $a2 v
     m1 [{*}$X -0.665] $a2 [{*}$X [expr {-$oa}]] $a2
     # storage nodes: Q at the far end of the restore row, QB at the near end
-    set xq [{*}$X [expr {-4 * $or}]]
-    set xqb [{*}$X [expr {4 * $or}]]
+    set xq [{*}$X [expr {-$od - $or}]]
+    set xqb [{*}$X [expr {$od + $or}]]
     m1 $xq $r $xq $a2
     m1 $xq $a1 [{*}$X [expr {-$oa}]] $a1
     m1 $xqb $r $xqb $a2
@@ -273,6 +319,15 @@ proc ckpt {k} {
 
 set nodes {}
 for {set k 0} {$k < 4} {incr k} { lappend nodes [ckpt $k] }
+
+# neighbouring restore rows end 0.45 apart on the same node, closer than the diffusion
+# space, so their end diffusions are joined
+set rd [expr {$r - 0.345}]
+foreach {i j side} {0 1 1 1 2 0 2 3 1} {
+    set x1 [lindex $nodes $i $side]
+    set x2 [lindex $nodes $j $side]
+    rect ndiff $x1 [expr {$rd - $w_sd / 2.0}] $x2 [expr {$rd + $w_sd / 2.0}]
+}
 
 # main latch: pull-ups share VDD, pull-downs share VSS, nodes on bars clear of the
 # cross-coupling contacts
@@ -371,7 +426,6 @@ proc readport {i s y row} {
         pcont $xg $ybus h
     }
 }
-set o_rd [off $w_rd $l_mn]
 set pitch_rd [expr {10 * $o_rd}]
 foreach {i s y row} [list 0 $s0 $y_r1 1 2 [expr {$s0 + $pitch_rd}] $y_r1 1 4 [expr {$s0 + 2 * $pitch_rd}] $y_r1 1 \
         1 [expr {$s0 + 6 * $o_rd}] $y_r2 2 3 [expr {$s0 + 16 * $o_rd}] $y_r2 2 5 [expr {$s0 + 26 * $o_rd}] $y_r2 2] {
@@ -380,9 +434,7 @@ foreach {i s y row} [list 0 $s0 $y_r1 1 2 [expr {$s0 + $pitch_rd}] $y_r1 1 4 [ex
 }
 
 # read-row buses: Q nearer row 2, QB nearer row 1
-set x_qs [expr {$s0 + 4 * $o_rd}]
 set x_qbs [expr {$s0 + 30 * $o_rd}]
-set x_wr [expr {$s0 + 9.49}]
 m1 $x_qs $y_ql [expr {$x_wr + 4 * $o_rd}] $y_ql
 m1 [expr {$s0 + 3 * $o_rd}] $y_qbl [expr {$x_wr + 2 * $o_rd}] $y_qbl
 m1 0 $y_rv [expr {$xm + 0.25}] $y_rv
@@ -390,7 +442,6 @@ m1 0 $y_rv [expr {$xm + 0.25}] $y_rv
 # write passes: WBLB0 WWL0 QB WWL1 WBLB1 in row 1, WBL0 WWL0 Q WWL1 WBL1 in row 2,
 # each gate led out to a via column that spans both rows
 set o_wr [off $w_wr $l_mn]
-set x_w0 [expr {$x_wr - 0.41}]
 set x_w1 [expr {$x_wr + 1.94}]
 foreach {row y x0 yc nm0 nm1 bus} [list 1 $y_w1 $x_wr $y_c1 MWQB\[0\] MWQB\[1\] $y_qbl \
         2 $y_w2 [expr {$x_wr + 2 * $o_wr}] $y_c2 MWQ\[0\] MWQ\[1\] $y_ql] {
