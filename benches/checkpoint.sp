@@ -50,23 +50,23 @@ XCSAE SAE 0 cparasitic C=80f
 XCPCHB PCHB 0 cparasitic C=80f
 Xckpt AI3 AI2 AI1 AI0 RI3 RI2 RI1 RI0 CKEN CLKR AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L RESTORING VDD 0 ckpt_driver
 Xckptlo AI3 AI2 AI1 AI0 RI3 RI2 RI1 RI0 CKEN CLKR AL3LO AL2LO AL1LO AL0LO RS3LO RS2LO RS1LO RS0LO RESTORING VDD 0 ckpt_driver
-* spine of each half comb, 78 um of Metal3; the cells carry the rest of the line
-XCAL3L AL3L 0 cparasitic C=16f
-XCAL2L AL2L 0 cparasitic C=16f
-XCAL1L AL1L 0 cparasitic C=16f
-XCAL0L AL0L 0 cparasitic C=16f
-XCRS3L RS3L 0 cparasitic C=16f
-XCRS2L RS2L 0 cparasitic C=16f
-XCRS1L RS1L 0 cparasitic C=16f
-XCRS0L RS0L 0 cparasitic C=16f
-XCAL3LO AL3LO 0 cparasitic C=16f
-XCAL2LO AL2LO 0 cparasitic C=16f
-XCAL1LO AL1LO 0 cparasitic C=16f
-XCAL0LO AL0LO 0 cparasitic C=16f
-XCRS3LO RS3LO 0 cparasitic C=16f
-XCRS2LO RS2LO 0 cparasitic C=16f
-XCRS1LO RS1LO 0 cparasitic C=16f
-XCRS0LO RS0LO 0 cparasitic C=16f
+* spine of each half comb, 90 um of Metal3; the cells carry the rest of the line
+XCAL3L AL3L 0 cparasitic C=18f
+XCAL2L AL2L 0 cparasitic C=18f
+XCAL1L AL1L 0 cparasitic C=18f
+XCAL0L AL0L 0 cparasitic C=18f
+XCRS3L RS3L 0 cparasitic C=18f
+XCRS2L RS2L 0 cparasitic C=18f
+XCRS1L RS1L 0 cparasitic C=18f
+XCRS0L RS0L 0 cparasitic C=18f
+XCAL3LO AL3LO 0 cparasitic C=18f
+XCAL2LO AL2LO 0 cparasitic C=18f
+XCAL1LO AL1LO 0 cparasitic C=18f
+XCAL0LO AL0LO 0 cparasitic C=18f
+XCRS3LO RS3LO 0 cparasitic C=18f
+XCRS2LO RS2LO 0 cparasitic C=18f
+XCRS1LO RS1LO 0 cparasitic C=18f
+XCRS0LO RS0LO 0 cparasitic C=18f
 
 * cells, ports idle
 Xa 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD

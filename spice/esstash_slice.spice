@@ -342,23 +342,23 @@ Xbitrestlo VSS VSS VSS VSS VSS VSS VSS VSS
 
 * checkpoint line spine
 * The lumped cells on each half comb are the drawn cell, which carries its own line, so
-* only the 78 um of spine (eight rows of 9.74 um) on Metal3 at 0.2 fF/um is added.
-XCALHI3 ALLOCHI[3] VSS cparasitic C=16f
-XCALHI2 ALLOCHI[2] VSS cparasitic C=16f
-XCALHI1 ALLOCHI[1] VSS cparasitic C=16f
-XCALHI0 ALLOCHI[0] VSS cparasitic C=16f
-XCRSHI3 RESTOREHI[3] VSS cparasitic C=16f
-XCRSHI2 RESTOREHI[2] VSS cparasitic C=16f
-XCRSHI1 RESTOREHI[1] VSS cparasitic C=16f
-XCRSHI0 RESTOREHI[0] VSS cparasitic C=16f
-XCALLO3 ALLOCLO[3] VSS cparasitic C=16f
-XCALLO2 ALLOCLO[2] VSS cparasitic C=16f
-XCALLO1 ALLOCLO[1] VSS cparasitic C=16f
-XCALLO0 ALLOCLO[0] VSS cparasitic C=16f
-XCRSLO3 RESTORELO[3] VSS cparasitic C=16f
-XCRSLO2 RESTORELO[2] VSS cparasitic C=16f
-XCRSLO1 RESTORELO[1] VSS cparasitic C=16f
-XCRSLO0 RESTORELO[0] VSS cparasitic C=16f
+* only the 90 um of spine (eight rows of 11.2 um) on Metal3 at 0.2 fF/um is added.
+XCALHI3 ALLOCHI[3] VSS cparasitic C=18f
+XCALHI2 ALLOCHI[2] VSS cparasitic C=18f
+XCALHI1 ALLOCHI[1] VSS cparasitic C=18f
+XCALHI0 ALLOCHI[0] VSS cparasitic C=18f
+XCRSHI3 RESTOREHI[3] VSS cparasitic C=18f
+XCRSHI2 RESTOREHI[2] VSS cparasitic C=18f
+XCRSHI1 RESTOREHI[1] VSS cparasitic C=18f
+XCRSHI0 RESTOREHI[0] VSS cparasitic C=18f
+XCALLO3 ALLOCLO[3] VSS cparasitic C=18f
+XCALLO2 ALLOCLO[2] VSS cparasitic C=18f
+XCALLO1 ALLOCLO[1] VSS cparasitic C=18f
+XCALLO0 ALLOCLO[0] VSS cparasitic C=18f
+XCRSLO3 RESTORELO[3] VSS cparasitic C=18f
+XCRSLO2 RESTORELO[2] VSS cparasitic C=18f
+XCRSLO1 RESTORELO[1] VSS cparasitic C=18f
+XCRSLO0 RESTORELO[0] VSS cparasitic C=18f
 
 * lumped cells on the wordlines
 Xrowload14 RWL14[5] RWL14[4] RWL14[3] RWL14[2] RWL14[1] RWL14[0] WWL14[1] WWL14[0] VSS esstash_row_load

@@ -300,7 +300,7 @@ C {lab_pin.sym} 280 2670 2 0 {name=l221 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 240 2700 0 0 {name=l222 sig_type=std_logic lab=WLENB}
 C {lab_pin.sym} 280 2730 2 0 {name=l223 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 2700 2 0 {name=l224 sig_type=std_logic lab=VSS}
-T {replica wordline, loaded like a real one (36 fF is the wire of six drawn cells); taken from WLENP so it leads the real WL by the decoder delay} -40 2860 0 0 0.25 0.25 {}
+T {replica wordline, loaded like a real one (20 fF is the wire of six drawn cells); taken from WLENP so it leads the real WL by the decoder delay} -40 2860 0 0 0.25 0.25 {}
 T {which cancels most of the trip to SAE delay} -40 3040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3240 0 0 {name=MPRW1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3270 2 0 {name=l225 sig_type=std_logic lab=RWLB}
@@ -322,7 +322,7 @@ C {lab_pin.sym} 800 3210 2 0 {name=l237 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 760 3240 0 0 {name=l238 sig_type=std_logic lab=RWLB}
 C {lab_pin.sym} 800 3270 2 0 {name=l239 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 3240 2 0 {name=l240 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 3240 0 0 {name=CRWL model=cparasitic C=36f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1040 3240 0 0 {name=CRWL model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1040 3210 2 0 {name=l241 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 1040 3270 2 0 {name=l242 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3240 0 0 {name=MNRWLD l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
@@ -330,7 +330,7 @@ C {lab_pin.sym} 1320 3210 2 0 {name=l243 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 3240 0 0 {name=l244 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 1320 3270 2 0 {name=l245 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 3240 2 0 {name=l246 sig_type=std_logic lab=VSS}
-T {replica bitline: four stacks in fast mode, two in robust (MODEB), twelve idle drains, real bitline load (49 fF is the wire of sixteen drawn cells)} -40 3400 0 0 0.25 0.25 {}
+T {replica bitline: four stacks in fast mode, two in robust (MODEB), twelve idle drains, real bitline load (56 fF is the wire of sixteen drawn cells)} -40 3400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MNRA0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3570 2 0 {name=l247 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} -20 3600 0 0 {name=l248 sig_type=std_logic lab=RWL}
@@ -381,7 +381,7 @@ C {lab_pin.sym} 280 3750 2 0 {name=l283 sig_type=std_logic lab=rsi}
 C {lab_pin.sym} 240 3780 0 0 {name=l284 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 3810 2 0 {name=l285 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 3780 2 0 {name=l286 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 520 3780 0 0 {name=CRBL model=cparasitic C=49f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 520 3780 0 0 {name=CRBL model=cparasitic C=56f spiceprefix=X}
 C {lab_pin.sym} 520 3750 2 0 {name=l287 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 520 3810 2 0 {name=l288 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 3780 0 0 {name=MPRPRE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
