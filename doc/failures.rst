@@ -78,6 +78,69 @@ Restore misses 2 ns at ss
   drive RESTORE straight from the registered command, without waiting for CKEN, and
   split the comb so each driver sees half of it.
 
+  That step closed it on the schematic. RESTORE now follows the registered command
+  through a NAND2 with CLK and one inverter, and each checkpoint line is two half combs
+  of 48 cells with a driver each. In scratch copies of the checkpoint deck at ss the
+  restore went from 2.03 to 1.62 ns and the allocate (now a NAND3 and one inverter) from
+  1.72 to 1.56 ns, and at fs and sf with 1.01 V the restore was 1.54 ns. A larger
+  NAND2 or a larger last inverter was slower, because the register's Q then drives more.
+
+RESTORE lines driven at power-up
+  With RESTORE following the register alone, the restore registers came up holding
+  several bits in the operating point of the extracted checkpoint deck at ss, so every
+  RESTORE line was on from time zero, both sides of every main cell were pulled low and
+  the cells resolved at random before the first clock (2 errors). The NAND2 with CLK keeps
+  the lines off until the first rising edge. The checkpoint and split benches now start
+  their command registers from a defined previous cycle (an .ic on each slave node),
+  because a first edge can still fire an unknown command for one clock-to-Q.
+
+Split bench read a different cycle from the read bench
+  The split bench started from the operating point, and its registers came up holding a
+  restore and robust mode, so RESTORING blocked the wordline until about 1 ns after the
+  edge; its clock pin also had the weak data pin driver. Its addresses were constant, so
+  the predecoders never switched. In that state it printed 334 mV at ss while the read
+  bench gave 202 mV for the same fast read. The bench now has the read bench's clock
+  driver, and its registers start from the previous cycle's complement addresses, so
+  every predecoder switches: a single run at ss (1.02 V, no ripple edge in the window)
+  then gave 188 to 234 mV.
+
+Wordline waits for its address
+  Sharpening the WLENP edge (9 um in its PMOS stack) moved WLEN 0.09 ns earlier at ss,
+  but the wordline of a newly addressed row then waits for the predecoder (register Q at
+  0.50 ns, predecoder output at 0.78 ns), while the replica wordline, taken from WLENP,
+  does not. Sense enable moved 0.09 ns earlier and the fast read 0.08 ns, but the split of
+  a read that switches its address fell from 280 to 202 mV (read bench at ss, scratch
+  copies). That still leaves more than three times the 60 mV budget, so the change
+  stays, and the split bench and the read bench's split row now measure such a read.
+
+Extraction slowed the bit cell's flips
+  With the first drawn cell (12.1 by 9.74 um) in every bench, Q and QB carried 12.2 fF of
+  wire each, 4.2 fF of it between them, and the restore went to 2.28 ns, the write to
+  2.03 ns and the allocate to 1.83 ns at ss (`signoff sim signoff/esstash.toml
+  checkpoint --corner ss` and `write --corner ss`). The lumped checkpoint lines had also
+  counted the lumped cells' wire twice, since those cells are the extracted cell too.
+  The main pull-up went to 0.6 um, the restore data devices to 1.2 um and the restore
+  devices to 1.6 um, the Q and QB buses were spread, and the horizontal lines were spread
+  over a taller cell (12.1 by 11.2 um). The same runs now give 1.80 ns restore, 1.80 ns
+  allocate and 1.85 ns write at ss; the ratio margins stay above 0.24 V at sf and fs,
+  1.01 V.
+
+KLU moved bit-cell fight samples
+  With `.option klu` on every bench, three of the 30 allocate-flip samples of the bitcell
+  bench at sf, 1.01 V fell from about 0.29 V to 0.09 to 0.12 V, so the sigma went from
+  16 mV to 59 mV, although the nominal run and the read bench's figures were identical
+  with and without it. The DC fights settle on another solution with the other solver.
+  KLU is used only where a transient's figures were compared with and without it.
+
+Isolation fault does not slow the latch
+  The plan aimed the isolation fault at the sense amplifier's resolution time, assuming
+  the latch would have to pull a 45 fF bitline. With the PMOS isolation gates tied to VSS
+  the falling latch node leaves its bitline once it drops below the PMOS threshold, and
+  resolution at ss went from 0.30 to 0.28 ns; the fast read and the offset were
+  unchanged (read bench at ss on the patched copy). What the fault does is pull the high
+  bitline down while the latch regenerates, to 96.5 % of VDD against 100.5 % clean, so
+  the fault is aimed at a row on that level instead.
+
 Bitline faster than the plan's sensing budget
   One read stack discharges a bitline at about 2.2 mV/ps at tt, so VDD/8 develops in
   about 70 ps, shorter than any path from the replica trip to sense enable. The replica
