@@ -166,3 +166,33 @@ Benches too slow at the planned tolerances
   integration with reltol=2e-3, vntol=1e-5 and a 50 ps step took 61 s for the same span, and the gear settings with reltol=1e-3 took
   102 s. No bench has stopped with 'timestep too small' at the looser settings, so they
   are the project's simulator options for every bench.
+
+Sense amplifier offset at ss was a deadband
+  The 11.6 mV offset at ss with nominal devices was no device offset. At ss the latch
+  regenerates slowly from its balance point (a time constant of 50 to 85 ps), so splits
+  under about 10 mV were still unresolved when SAE fell and RD kept its preset; the
+  output latch, gated straight from SA and SAB, also loaded them according to RD, and
+  the old bench left 3 to 9 mV of the preset read on the lines. Nine latch sizings all
+  stayed at 50 to 65 ps, so FIRE is now held about 0.7 ns after SAE by a weak pull-up, SA
+  and SAB are buffered into a NOR latch, and the bench precharges the lines between its
+  two reads. The nominal offset is 0.2 mV or less with either preset at every corner
+  (`signoff sim signoff/esstash.toml sa_offset --samples 0` on the schematic).
+
+Sense amplifier output stage took 0.3 ns
+  Low-threshold inverters took 300 to 370 ps from the latch node to RD at ss, and
+  differential detectors 170 to 290 ps. The buffered stage (2.0 and 0.8 um inverters)
+  takes 57 to 74 ps (scratch copies of the read deck at ss).
+
+Drawn sense amplifier showed 16.6 mV of offset
+  In the first layout SAB ran beside EN for 17 um (3.3 fF against 0.16 fF on SA), and the
+  extracted offset at tt was -16.6 mV; the sensitivity is about 20 mV per fF of
+  imbalance. SA and SAB now each run between EN lines, in a mirrored latch block, and
+  the extracted nominal offset is -0.6 to -1.1 mV at every corner.
+
+Layout rules that Magic's own rules missed
+  The kit's KLayout deck found what Magic's rules did not: Metal1 pads around Via1 need
+  0.01 um (V1.c), a top-cell Metal1 pad needs 0.09 um2 of its own area even on a
+  generator's strip (M1.d), poly contacts beside gates left 0.04 um notches (Gat.b), and
+  unequal device widths on one diffusion at the tightest gate pitch broke Gat.d and
+  Cnt.b. Each was fixed in the layout scripts (`signoff run signoff/esstash_drawn.toml
+  --only drc`).
