@@ -46,7 +46,7 @@ proc pmos {name w index} {
         viasrc 0 viadrn 0 viagate 0 doports 0
 }
 
-set nmos_width {0.3 0.5 0.5 0.5 0.5 0.5 3.0 3.0}
+set nmos_width {0.3 1.0 0.5 0.5 0.5 0.5 3.0 3.0}
 set pmos_width {0.6 1.0 2.0 2.0 2.0 2.0 1.5 1.5}
 set nmos_name {MIN2 MIN1 MAN1 MAN2 MBN1 MBN2 MDN1 MDN2}
 set pmos_name {MIP2 MIP1 MAP1 MAP2 MBP1 MBP2 MDP1 MDP2}

@@ -16,16 +16,19 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=WEN}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=WENB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {input inverters} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MIN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {WENB rising only ends the write} 60 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MIN1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l5 lab=WENB}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=WEN}
 C {lab_pin.sym} 20 190 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 160 0 0 {name=l8 lab=VSS}
+T {WENB falling starts the write by opening both NOR stacks, 4 um of PMOS gate} 60 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MIP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} -20 320 0 0 {name=l10 lab=D}
 C {lab_pin.sym} 20 350 0 0 {name=l11 lab=DB}
 C {lab_pin.sym} 20 320 0 0 {name=l12 lab=VDD}
+T {D settles long before WEN, so DB is not timed} 60 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MIN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l13 lab=DB}
 C {lab_pin.sym} -20 480 0 0 {name=l14 lab=D}
@@ -52,6 +55,7 @@ C {lab_pin.sym} 520 130 0 0 {name=l29 lab=ONE}
 C {lab_pin.sym} 480 160 0 0 {name=l30 lab=DB}
 C {lab_pin.sym} 520 190 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 520 160 0 0 {name=l32 lab=VSS}
+T {pull ONE low at the end of the write, not timed} 560 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 320 0 0 {name=MBP1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 290 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 480 320 0 0 {name=l34 lab=WENB}
@@ -73,6 +77,7 @@ C {lab_pin.sym} 520 770 0 0 {name=l45 lab=ZERO}
 C {lab_pin.sym} 480 800 0 0 {name=l46 lab=D}
 C {lab_pin.sym} 520 830 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 520 800 0 0 {name=l48 lab=VSS}
+T {pull ZERO low at the end of the write, not timed} 560 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MDN1 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l49 lab=WBLB}
 C {lab_pin.sym} 980 0 0 0 {name=l50 lab=ONE}
