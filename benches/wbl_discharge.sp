@@ -15,12 +15,12 @@ Xpwen s_wen WEN VDD 0 pin_driver
 
 Xdut D WEN WBL WBLB VDD 0 write_driver
 
-* bitline loads: 16 write-pass drains, their cells off, and 32 fF of wire, which is
-* 160 um of Metal2 over 16 bit cells of 10 um pitch
+* bitline loads: 16 write-pass drains, their cells off, and the write bitline wire of 16
+* drawn bit cells (3.86 fF each in the cell's extraction)
 XMWBL WBL 0 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=16
 XMWBLB WBLB 0 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=16
-XCWBL WBL 0 cparasitic C=32f
-XCWBLB WBLB 0 cparasitic C=32f
+XCWBL WBL 0 cparasitic C=62f
+XCWBLB WBLB 0 cparasitic C=62f
 
 .tran 5p 5n
 
