@@ -4,7 +4,8 @@
 * one cycle while checkpoint 0 is allocated with opposite data in all 96 cells. The
 * supply has a 120 mV square ripple at 200 MHz behind 0.5 ohm. A first run in each mode
 * finds the development window, from precharge release to sense enable, and then a rising
-* and a falling ripple edge are each placed across it in 0.1 ns steps.
+* and a falling ripple edge are each placed across it in 0.1 ns steps. The steps alter the
+* ripple source instead of a parameter, so the deck is parsed only once a mode.
 
 .include $ROOT/benches/split_circuit.spice
 .tran 20p 5n
@@ -18,6 +19,9 @@ let worst = vector(2)
 let mode_index = 0
 let polarity = 0
 let sign = 0
+let before = 0
+let after = 0
+let late = 0
 let step = 0
 let steps = 0
 let start = 0
@@ -30,11 +34,11 @@ let worst_sign = 0
 let runs = 0
 while mode_index lt 2
   alterparam mode = $&mode_index
+  reset
 
 * window from a run whose ripple edge falls after sense enable
-  alterparam rsign = -1
-  alterparam rdelay = 4.5n
-  reset
+  let late = 4.5n
+  alter @vripple[pulse] = [ $&ripple_v -$&ripple_v $&late $&ripple_t $&ripple_t $&ripple_w $&ripple_p ]
   run
   meas tran open when v(pchb)=vhalf rise=1 from=$&edge_clock_c
   meas tran sense when v(sae)=vhalf rise=1 from=$&edge_clock_c
@@ -56,12 +60,12 @@ while mode_index lt 2
   let polarity = 0
   while polarity lt 2
     let sign = 2 * polarity - 1
-    alterparam rsign = $&sign
+    let before = -sign * ripple_v
+    let after = sign * ripple_v
     let step = 0
     while step lt steps
       let start = open_time + step * 0.1n - ripple_lead
-      alterparam rdelay = $&start
-      reset
+      alter @vripple[pulse] = [ $&before $&after $&start $&ripple_t $&ripple_t $&ripple_w $&ripple_p ]
       run
       meas tran one_hi find v(xpath.rbl0) when v(sae)=vhalf rise=1
       meas tran one_lo find v(xpath.rblb0) when v(sae)=vhalf rise=1
