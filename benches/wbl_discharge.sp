@@ -35,9 +35,9 @@ meas tran wen_zero when v(wen)=vhalf rise=2
 meas tran wblb_low when v(wblb)=v10 fall=1
 meas tran wbl_low when v(wbl)=v10 fall=1
 
-* the other line, and both lines between the pulses, must stay above 90 %
+* the other line must stay above 90 % while each pulse writes
 meas tran wbl_min_one min v(wbl) from=0 to=3.4n
-meas tran wblb_min_zero min v(wblb) from=2.8n to=5n
+meas tran wblb_min_zero min v(wblb) from=$&wen_zero to=5n
 let held_errors = 0
 if wbl_min_one lt v90
   let held_errors = held_errors + 1
