@@ -164,11 +164,11 @@ let resolve[1] = 1e9 * (latch3 - sae3)
 let split_sae_fast = vecmin(split)
 let sense_resolve = vecmax(resolve)
 
-* kickback: the lowest level of the high bitline in the 0.5 ns after sense enable, in % of VDD
-let sae2_end = sae2 + 0.5n
-let sae3_end = sae3 + 0.5n
-meas tran high2 min v(xpath.rblb0) from=$&sae2 to=$&sae2_end
-meas tran high3 min v(xpath.rbl0) from=$&sae3 to=$&sae3_end
+* kickback: the lowest level of the high bitline from sense enable to the precharge, in % of VDD
+meas tran precharge2 when v(pchb)=vhalf fall=1 from=$&sae2
+meas tran precharge3 when v(pchb)=vhalf fall=1 from=$&sae3
+meas tran high2 min v(xpath.rblb0) from=$&sae2 to=$&precharge2
+meas tran high3 min v(xpath.rbl0) from=$&sae3 to=$&precharge3
 let high_line = vector(2)
 let high_line[0] = 100 * high2 / vsupply
 let high_line[1] = 100 * high3 / vsupply

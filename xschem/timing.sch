@@ -75,13 +75,13 @@ C {lab_pin.sym} 800 330 2 0 {name=l45 sig_type=std_logic lab=MODEB}
 C {lab_pin.sym} 760 360 0 0 {name=l46 sig_type=std_logic lab=MODE}
 C {lab_pin.sym} 800 390 2 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 360 2 0 {name=l48 sig_type=std_logic lab=VSS}
-T {D1: CLK plus two stages for the WLEN and CKEN start; D1B is strong because it drives the WLEN stack} -40 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MPD1A l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {D1: CLK plus two stages for the WLEN and CKEN start; D1B is kept small so WLEN waits for the slowest address (a stronger one fired the previous row at ss, 1.01 V)} -40 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MPD1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 2 0 {name=l49 sig_type=std_logic lab=D1B}
 C {lab_pin.sym} -20 720 0 0 {name=l50 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 20 690 2 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 720 2 0 {name=l52 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 720 0 0 {name=MND1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 720 0 0 {name=MND1A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 690 2 0 {name=l53 sig_type=std_logic lab=D1B}
 C {lab_pin.sym} 240 720 0 0 {name=l54 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 280 750 2 0 {name=l55 sig_type=std_logic lab=VSS}
