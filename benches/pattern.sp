@@ -164,7 +164,7 @@ XCrd5_2 rd5_2 0 cparasitic C=12.5f
 XCrd5_1 rd5_1 0 cparasitic C=12.5f
 XCrd5_0 rd5_0 0 cparasitic C=12.5f
 
-* KLU: at tt the 912 samples matched the default solver's to 0.1 mV, in about 30 % less time
+* KLU: at tt all 912 samples matched the default solver's within 0.1 mV
 .option klu
 .tran 50p {first_edge + 19*period}
 
