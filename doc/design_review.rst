@@ -57,8 +57,9 @@ the README's table.
      - serious
      - Project rows split_fast_budget (60 mV) and split_robust_budget (96 mV); the
        isolation fault is aimed at read_fast.
-     - Fault runs. The faults are not planted yet.
-     - no
+     - Fault runs: replica_double (caught by split_sae_fast, the read bench's split at sense
+       enable without ripple, which the split rows were too slow to carry) and isolation_on.
+     - yes
    * - DR6
      - The pattern bench's CPU time exceeded the deck limit.
      - moderate
@@ -71,8 +72,9 @@ the README's table.
      - moderate
      - The split bench sweeps the ripple edge across the window in 0.1 ns steps in each
        mode, with an allocate of opposite data in the read cycle.
-     - Split bench. The comparison with a walked phase has not been run.
-     - sweep yes, every corner; comparison no
+     - Split bench, and once at ss a walked phase (five ripple phases 1 ns apart) compared
+       with the swept minimum.
+     - yes, every corner
    * - DR8
      - An illegal request cancelled legal requests of the same cycle.
      - moderate
@@ -118,3 +120,83 @@ the README's table.
        from precharge release to sense enable, in each mode.
      - Split bench.
      - yes, every corner
+   * - RV1
+     - The input window fails at the ripple's low half: setup 0.312 ns at ss, 1.01 V; the
+       read bench gave 6 errors and the checkpoint bench 40 there.
+     - serious
+     - The input register was reshaped (28 MOS, faster master, keeper fed from Q); setup
+       is 0.215 ns at ss, 1.01 V. The window stays 0.3 ns.
+     - in_reg rows at ss, sf and fs with 1.01 V, rising and falling registers; rows
+       read_low_supply_errors, write_low_supply_errors and checkpoint_low_supply_errors.
+     - yes, every corner and 1.01 V
+   * - RV2
+     - Two RESTORE bits at once pull both sides of every main cell low.
+     - moderate
+     - ALLOC and RESTORE are one-hot by the controller's construction; the datasheet says
+       two RESTORE bits leave the map undefined. RESTORE is now gated by CLK, so a register
+       holding several bits at power-up does not fire before the first edge.
+     - The controller's cocotb bench, one-hot in every cycle. Not built yet.
+     - no
+   * - RV3
+     - The sense amplifier had a systematic offset at ss (11.6 mV), measured with one RD
+       preset only, and its sigma at tt only.
+     - serious
+     - The ss term was a regeneration deadband and an RD-dependent output load; FIRE is held
+       longer and the output is buffered. The bench measures both presets and prints the
+       signed larger one.
+     - Rows sa_offset_sigma (40 seeds, every corner) and sa_offset_nominal; pytest of the
+       preset choice; the drawn cell's row in the drawn configuration.
+     - yes, every corner
+   * - RV4
+     - The fast read spent 0.7 ns in the output stage and the replica-to-SAE path.
+     - moderate
+     - Buffered output stage (latch node to RD 0.06 to 0.07 ns at ss) and a sharper WLENP
+       edge; WLEN still waits for the slowest address.
+     - Read bench, rows read_fast and read_fast_stretch with the three cells extracted.
+     - yes, every corner
+   * - RV5
+     - The restore missed 2.0 ns at ss (2.03 ns) and at fs, 1.01 V (2.05 ns).
+     - serious
+     - RESTORE follows the registered command while CLK is high, one driver per half comb,
+       and a faster cell (0.6 um pull-up, 1.2 and 1.6 um restore pair) drawn with less wire
+       on Q and QB.
+     - Rows restore and restore_low_supply, on the extracted cell.
+     - yes, every corner and sf and fs at 1.01 V
+   * - RV6
+     - Timing rows extended to ss at 1.01 V would ask more than the specification.
+     - serious
+     - At ss and 1.01 V only the data must be right; the timing rows stay at the corners
+       and at sf and fs with 1.01 V.
+     - The RV1 error rows.
+     - yes
+   * - RV7
+     - A fault planted in a drawn cell's schematic alone is not what the benches simulate.
+     - serious
+     - The isolation fault patches the sense amplifier's schematic and layout script
+       together; the patched copy was shown once to pass LVS.
+     - Fault isolation_on in the slice's configuration.
+     - yes
+   * - RV8
+     - The isolation fault cannot fail read_fast.
+     - serious
+     - Simulation showed it does not slow resolution either: with the PMOS isolation left on,
+       the falling latch node leaves its bitline below the PMOS threshold, and resolution
+       went from 0.30 to 0.28 ns at ss. It pulls the high bitline down while the latch
+       regenerates, so the fault is aimed at row sense_high_line (the high bitline at 98 %
+       of VDD or more from sense enable to precharge).
+     - Fault isolation_on; read bench's sense_high_line_pct.
+     - yes
+   * - RV9
+     - The fault phase and the pattern bench break the CI budget.
+     - serious
+     - The replica fault is aimed at split_sae_fast in the read bench, not at the split
+       sweep; KLU on the pattern and split benches after comparing their figures; the split
+       sweep alters its ripple source instead of re-parsing the deck.
+     - CI wall time in the README.
+     - yes
+   * - RV10
+     - Printing the worse offset as a magnitude understates sigma.
+     - moderate
+     - The post script prints the signed offset of the preset that is larger in magnitude.
+     - pytest with known offsets of both signs in both orders, and a garbled or missing log.
+     - yes
