@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout rtl cases sim test pytest signoff clean
+.PHONY: all netlists layout plots rtl cases sim test pytest signoff clean
 
 all: netlists layout rtl
 
@@ -35,6 +35,10 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$*.d && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > ../$*.log 2>&1
 	@test -s build/layout/$*.d/$*.gds || { echo "$@: Magic wrote no GDS, see build/layout/$*.log"; exit 1; }
 	cp build/layout/$*.d/$*.gds $@
+
+# layout pictures for the datasheet; PYTHON_EXE is a Python with the klayout module
+plots: layout
+	$(PYTHON_EXE) layout/plot.py
 
 rtl: build/rtl/pattern_top.vvp
 
