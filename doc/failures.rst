@@ -196,3 +196,32 @@ Layout rules that Magic's own rules missed
   unequal device widths on one diffusion at the tightest gate pitch broke Gat.d and
   Cnt.b. Each was fixed in the layout scripts (`signoff run signoff/esstash_drawn.toml
   --only drc`).
+
+Previous row's wordline fired at ss, 1.01 V
+  With WLEN sharpened (a 4 um D1B inverter and 9 um in the WLENP stack) the read bench at
+  ss, 1.01 V gave one error: the address register, whose input arrives only 0.3 ns before
+  the edge, took 0.74 ns from the clock pin, so the old row's predecoder output was still
+  high when WLEN rose, the previous row's wordline pulsed to 1.0 V, both bitlines fell
+  and the split at sense enable was -55 mV. D1B is back at 2 um: the pulse is 0.17 V, the
+  split 202 mV, and the fast read at ss 1.77 ns with all three cells extracted (scratch
+  copies of the read deck at ss, 1.01 and 1.08 V). WLEN still has no replica of the
+  address path, so its margin over the slowest address is set by sizes, not by tracking.
+
+Operating point failed with the new input register
+  With the 28-device register, ngspice's operating point failed at sf (gmin and source
+  stepping both gave up) and the read bench printed nothing; with the first register it
+  converged. Sixty bistable latches that the solver must settle at once were the cause,
+  and an operating point with only one of the two registers swapped in located it. A
+  10 Gohm shunt from every node to ground (rshunt, 0.1 nA at 1 V) lets it converge at
+  every condition tried, and the bitcell bench's 30 samples at sf and fs moved by under
+  0.1 mV with it.
+
+Crossed corners
+  Each block's shortest bench was run once, outside CI, with `signoff sim` on a scratch
+  configuration that adds two corners with the passives opposite to the devices (ss with
+  res, cap and hbt bcs, and ff with wcs), and at ss with -20 C and at ff with 105 C and
+  1.08 V: in_reg, sa_offset and bitcell (nominal), read, write, checkpoint, and the write
+  driver's bench on its extraction. Every row met at those four conditions. The same runs
+  also ran the 1.01 V rows' condition, and at ss, -20 C and 1.01 V the windowed inputs
+  are missed (read 3 errors, checkpoint 42, write 2, and one window error in the
+  falling-edge register). That case is listed as open.
