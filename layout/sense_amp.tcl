@@ -261,20 +261,15 @@ proc m3 {x y1 y2} {
     rect metal3 [expr {$x - 0.12}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.12}] [expr {max($y1, $y2) + 0.15}]
 }
 # NMOS drain up to a line, PMOS drain down to a line, or both through it
-proc nup {index side name} {
-    set x [strip $index $side n]
-    set y [nstack_y $index]
-    stack $x $y n
+proc to_line {row index side name} {
+    set x [strip $index $side $row]
+    set y [${row}stack_y $index]
+    stack $x $y $row
     m3 $x $y [line $name]
     via2 $x [line $name]
 }
-proc pdown {index side name} {
-    set x [strip $index $side p]
-    set y [pstack_y $index]
-    stack $x $y p
-    m3 $x $y [line $name]
-    via2 $x [line $name]
-}
+proc nup {index side name} { to_line n $index $side $name }
+proc pdown {index side name} { to_line p $index $side $name }
 proc both {index side name} {
     set x [strip $index $side n]
     set yn [nstack_y $index]

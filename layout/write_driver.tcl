@@ -29,20 +29,19 @@ set nmos_bottom 0.7
 set pmos_bottom 5.0
 proc column {index} { return [expr {0.75 + 1.2 * $index}] }
 
-# devices, placed by their generated bounding box
-proc nmos {name w index} {
-    global nmos_bottom
+# devices, placed by their generated bounding box (the PMOS box includes its n-well)
+proc fet {kind name w index} {
+    global nmos_bottom pmos_bottom
     set x [column $index]
-    box [um [expr {$x - 0.405}]] [um [expr {$nmos_bottom - 0.18}]] [um [expr {$x - 0.405}]] [um [expr {$nmos_bottom - 0.18}]]
-    magic::gencell sg13g2::sg13_lv_nmos $name w $w l 0.13 nf 1 guard 0 topc 0 botc 0 \
-        viasrc 0 viadrn 0 viagate 0 doports 0
-}
-
-proc pmos {name w index} {
-    global pmos_bottom
-    set x [column $index]
-    box [um [expr {$x - 0.715}]] [um [expr {$pmos_bottom - 0.31}]] [um [expr {$x - 0.715}]] [um [expr {$pmos_bottom - 0.31}]]
-    magic::gencell sg13g2::sg13_lv_pmos $name w $w l 0.13 nf 1 guard 0 topc 0 botc 0 \
+    if {$kind eq "n"} {
+        set x0 [expr {$x - 0.405}]
+        set y0 [expr {$nmos_bottom - 0.18}]
+    } else {
+        set x0 [expr {$x - 0.715}]
+        set y0 [expr {$pmos_bottom - 0.31}]
+    }
+    box [um $x0] [um $y0] [um $x0] [um $y0]
+    magic::gencell sg13g2::sg13_lv_${kind}mos $name w $w l 0.13 nf 1 guard 0 topc 0 botc 0 \
         viasrc 0 viadrn 0 viagate 0 doports 0
 }
 
@@ -51,8 +50,8 @@ set pmos_width {0.6 1.0 2.0 2.0 2.0 2.0 1.5 1.5}
 set nmos_name {MIN2 MIN1 MAN1 MAN2 MBN1 MBN2 MDN1 MDN2}
 set pmos_name {MIP2 MIP1 MAP1 MAP2 MBP1 MBP2 MDP1 MDP2}
 for {set i 0} {$i < 8} {incr i} {
-    nmos [lindex $nmos_name $i] [lindex $nmos_width $i] $i
-    pmos [lindex $pmos_name $i] [lindex $pmos_width $i] $i
+    fet n [lindex $nmos_name $i] [lindex $nmos_width $i] $i
+    fet p [lindex $pmos_name $i] [lindex $pmos_width $i] $i
 }
 
 # source and drain strips of a device: left or right of the gate, metal1
