@@ -97,6 +97,12 @@ Every captured input must be valid from 0.3 ns before its capturing edge until t
 edge, measured at the pins. The input registers carry a short delay ahead of D so that
 hold at the pin, clock insertion included, is negative at every corner.
 
+One crossing of the ranges is not met: slow devices at -20 C with the supply at the
+ripple's low half (1.01 V at the cells). There the 0.3 ns window is too short for the
+falling-edge register, and the read, write and checkpoint benches miss windowed inputs
+(3, 2 and 42 errors in one run of each). The same slow, cold corner at 1.08 V meets every
+row. The case is listed as open in signoff/pending.
+
 Timing rules
 ------------
 

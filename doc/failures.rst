@@ -225,3 +225,15 @@ Crossed corners
   also ran the 1.01 V rows' condition, and at ss, -20 C and 1.01 V the windowed inputs
   are missed (read 3 errors, checkpoint 42, write 2, and one window error in the
   falling-edge register). That case is listed as open.
+
+Replica fault no longer caught after the wordline change
+  The split row at sense enable was first set at 150 mV, when the doubled replica gave
+  97 mV at ss. The larger wordline drivers (9 um) that brought the fast read under 1.8 ns
+  start the cells earlier against the replica, and both splits grew: the clean extracted
+  design gives 242 (sf) to 315 mV (ff), the doubled replica 159 (sf) to 220 mV (ff), so
+  the CI run on the clone of commit f4b39e8 would have passed the fault had its patch
+  applied (it did not: the patch's context still named the replica's old 49 fF load). The
+  row is now 200 mV, about 40 mV under the clean worst corner, and the doubled replica
+  fails it at sf, ss, fs and tt (`signoff run signoff/esstash.toml --only faults`). A
+  doubled replica still reads right in this design (159 mV is far over 5 sigma of
+  offset); the row guards the timing's set point, not the function.

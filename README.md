@@ -31,14 +31,25 @@ and age and drives the slice's enables.
 
 The slice is spice/esstash_slice.spice. It is simulated as its critical row (entry 15) and
 critical column (bit 5) in full transistors, with every other cell as the devices it
-hangs on a simulated line and the 75 cells outside both as one m = 75 cell on the
-checkpoint lines and the supply. The leaf blocks are xschem schematics in xschem/, and
-the datasheet in doc/ describes operation, pins and timing rules.
+hangs on a simulated line and the 75 cells outside both as two lumped cells, one on each
+half of the checkpoint comb. The leaf blocks are xschem schematics in xschem/. The bit
+cell with its four checkpoint cells, the sense amplifier and the write driver are also
+drawn in Magic by the scripts in layout/, and every bench simulates their extraction
+(capacitance only); the lumped cells carry the line capacitance of the drawn cell. The
+datasheet in doc/ describes operation, pins and timing rules.
+
+| Drawn cell | Width by height | Layout |
+| --- | --- | --- |
+| rat_bit (72 MOS) | 12.1 by 11.2 um | doc/layout_rat_bit.png |
+| sense_amp (29 MOS and dummies) | 29.1 by 9.3 um | doc/layout_sense_amp.png |
+| write_driver (16 MOS) | 9.9 by 7.9 um | doc/layout_write_driver.png |
 
 ## Building and testing
 
-`make` netlists every schematic with xschem and compiles the controller and the pattern
-ROM for Icarus; `make sim` runs the 64-access pattern at the typical corner; `make test`
+`make` netlists every schematic with xschem, draws the three cells with Magic into
+build/layout/, and compiles the controller and the pattern ROM for Icarus; `make plots`
+redraws the layout pictures in doc/ with KLayout (PYTHON_EXE must name a Python with the
+klayout module); `make sim` runs the 64-access pattern at the typical corner; `make test`
 runs the pytest suite and `signoff run` on each configuration in signoff/. `.ci/run` does
 all of this from a clean clone and prints signoff/pending.
 
@@ -109,9 +120,10 @@ The whole `.ci/run` took 62 minutes on 8 cores.
 | Folder | Holds |
 | --- | --- |
 | xschem/ | Leaf schematics: rat_bit, precharge, sense_amp, write_driver, in_reg, row_decoder, ckpt_driver, timing |
+| layout/ | Magic scripts of the three drawn cells, and the script that draws their pictures |
 | spice/ | The slice |
 | rtl/ | Controller and the pattern bench's digital side |
-| benches/ | ngspice decks and the pattern checker |
-| signoff/ | Configuration, the locked limits, pending list |
-| tests/ | pytest, generators and their cases |
-| doc/ | Datasheet, design review, design failures |
+| benches/ | ngspice decks, their shared subcircuits, the pattern checker and the offset post script |
+| signoff/ | The slice's configuration, the drawn cells' configuration, the locked limits, pending list |
+| tests/ | pytest, generators and their cases, planted faults |
+| doc/ | Datasheet, design review, design failures, layout pictures |
