@@ -8,8 +8,11 @@ checkpoint cells, so one allocate copies the whole map into a checkpoint and one
 copies it back in a single cycle. A controller (rtl/esstash_ctrl.sv) keeps checkpoint
 validity and age and drives the slice's enables.
 
-Every figure below is from the schematic with estimated wire loads. Nothing is drawn or
-extracted yet. The run that made each figure is named in the README's results table.
+The bit cell with its four checkpoint cells, the sense amplifier and the write driver are
+drawn, and every figure below is simulated with their extracted layout (capacitance only)
+and with the other blocks from their schematics and estimated wire loads. Each figure comes
+from one `.ci/run` on a clean clone of commit 5f24d81, which the README's results table
+names row by row.
 
 Operation
 ---------
@@ -113,3 +116,66 @@ time is only reported when the data is right. The limits are 2.5 ns for a fast r
 4.0 ns for a robust read, and 2.0 ns for write, allocate and restore, at the worst corner.
 
 The planned cycle is 6 ns in fast mode and 8 ns in robust mode, with a 50 % duty cycle.
+
+Measured performance
+--------------------
+
+Worst over the five corners (tt 1.2 V 27 C, ss 1.08 V 105 C, ff 1.32 V -20 C, sf and fs
+1.08 V -20 C), from the run named above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - Fast read, CLK to RD
+     - 2.5 ns
+     - 1.771 ns
+     - ss
+   * - Robust read, CLK to RD
+     - 4.0 ns
+     - 2.031 ns
+     - ss
+   * - Write
+     - 2.0 ns
+     - 1.840 ns
+     - ss
+   * - Allocate
+     - 2.0 ns
+     - 1.770 ns
+     - ss
+   * - Restore
+     - 2.0 ns
+     - 1.835 ns
+     - ss
+   * - Write, allocate, restore at 1.01 V
+     - 2.0 ns
+     - 1.740, 1.665, 1.782 ns
+     - fs
+   * - Fast-mode split at sense enable, under ripple
+     - 60 mV
+     - 225.2 mV
+     - sf
+   * - Robust-mode split at sense enable, under ripple
+     - 96 mV
+     - 373.9 mV
+     - sf
+   * - Sense amplifier offset, sigma of 40 seeds
+     - 12 mV
+     - 8.56 mV
+     - ss
+   * - Input setup, rising / falling edge, at 1.01 V
+     - 0.3 ns
+     - 0.215 / 0.206 ns
+     - ss
+   * - Pattern of 64 accesses under ripple, errors
+     - 0
+     - 0
+     - every corner
+
+The drawn cells measure 12.1 by 11.2 um (bit cell with four checkpoint cells), 29.1 by
+9.3 um (sense amplifier) and 9.9 by 7.9 um (write driver); their pictures are
+layout_rat_bit.png, layout_sense_amp.png and layout_write_driver.png beside this
+datasheet.

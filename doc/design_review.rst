@@ -58,7 +58,8 @@ the README's table.
      - Project rows split_fast_budget (60 mV) and split_robust_budget (96 mV); the
        isolation fault is aimed at read_fast.
      - Fault runs: replica_double (caught by split_sae_fast, the read bench's split at sense
-       enable without ripple, which the split rows were too slow to carry) and isolation_on.
+       enable without ripple at 200 mV or more, which the split rows were too slow to carry)
+       and isolation_on (caught by sense_high_line).
      - yes
    * - DR6
      - The pattern bench's CPU time exceeded the deck limit.

@@ -61,40 +61,52 @@ CI prints.
 
 ## Results
 
-All figures come from one `signoff run signoff/esstash.toml`, run by `.ci/run` on a
-clean clone of commit 7ac9321, and every one is from the schematic with estimated wire
-loads: nothing is drawn or extracted yet. Worst is the worst value over the corners (tt
-1.2 V 27 C, ss 1.08 V 105 C, ff 1.32 V -20 C, sf and fs 1.08 V -20 C), and each row's
-bench is named beside it. The verdict of that run was SIGNOFF OPEN, with the open rows
-listed in signoff/pending.
+All figures come from one `.ci/run` on a clean clone of commit 5f24d81, which ran
+`signoff run` on signoff/esstash.toml and then on signoff/esstash_drawn.toml. In both,
+the bit cell, the sense amplifier and the write driver are simulated from their drawn
+and extracted layout (capacitance only); every other block is simulated from its
+schematic with estimated wire loads. Worst is the worst value over the corners (tt 1.2 V
+27 C, ss 1.08 V 105 C, ff 1.32 V -20 C, sf and fs 1.08 V -20 C), or over the conditions
+named, and each row's bench is named beside it. The slice's verdict was SIGNOFF OPEN,
+with only the rows that are not built yet in signoff/pending; the drawn cells' verdict
+was SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Bench | Status |
 | --- | --- | --- | --- | --- | --- |
-| read_fast (CLK to RD, fast mode) | at most 2.5 ns | 1.883 ns | ss | read | met |
-| read_fast_stretch | at most 1.8 ns | 1.883 ns | ss | read | missed (stretch, gates nothing) |
-| read_robust | at most 4.0 ns | 2.066 ns | ss | read | met |
-| write (CLK falling to cell at 90 %) | at most 2.0 ns | 1.704 ns | ss | write | met |
-| allocate | at most 2.0 ns | 1.716 ns | ss | checkpoint | met |
-| restore | at most 2.0 ns | 2.034 ns | ss | checkpoint | missed, open |
+| read_fast (CLK to RD, fast mode) | at most 2.5 ns | 1.771 ns | ss | read | met |
+| read_fast_stretch | at most 1.8 ns | 1.771 ns | ss | read | met |
+| read_robust | at most 4.0 ns | 2.031 ns | ss | read | met |
+| write (CLK falling to cell at 90 %) | at most 2.0 ns | 1.840 ns | ss | write | met |
+| allocate | at most 2.0 ns | 1.770 ns | ss | checkpoint | met |
+| restore | at most 2.0 ns | 1.835 ns | ss | checkpoint | met |
 | function_tt (pattern errors) | 0 | 0 | tt | pattern | met |
 | function (pattern errors) | 0 | 0 | every corner | pattern | met |
-| split_fast | at least 0 mV | 312.1 mV | ss | split | met |
-| split_robust | at least 0 mV | 494.6 mV | ss | split | met |
-| split_fast_budget (project) | at least 60 mV | 312.1 mV | ss | split | met |
-| split_robust_budget (project) | at least 96 mV | 494.6 mV | ss | split | met |
-| sa_offset (sigma of 40 seeds) | reported | 9.94 mV | tt | sa_offset | measured |
-| goal split_fast_sigmas | at least 5 | 31.4 | | split, sa_offset | met |
-| goal split_robust_sigmas | at least 8 | 49.7 | | split, sa_offset | met |
-| in_reg_setup (project) | at most 0.3 ns | 0.276 ns | ss | in_reg | met |
-| in_reg_hold (project) | at most 0 ns | -0.085 ns | ff | in_reg | met |
-| in_reg_window (project) | 0 errors | 0 | every corner | in_reg | met |
-| write_low_supply (project) | at most 2.0 ns | 1.634 ns | fs, 1.01 V | write | met |
-| allocate_low_supply (project) | at most 2.0 ns | 1.684 ns | fs, 1.01 V | checkpoint | met |
-| restore_low_supply (project) | at most 2.0 ns | 2.047 ns | fs, 1.01 V | checkpoint | missed, open |
-| bit cell write margin, mean / sigma (project) | at least 4.5 sigma | 412 mV / 7.9 mV, 51.9 sigma | sf, 1.01 V | bitcell | met |
-| bit cell allocate flip margin (project) | at least 4.5 sigma | 322 mV / 16.5 mV, 19.5 sigma | sf, 1.01 V | bitcell | met |
-| bit cell allocate retention margin (project) | at least 4.5 sigma | 203 mV / 7.7 mV, 26.3 sigma | fs, 1.01 V | bitcell | met |
-| bit cell restore margin (project) | at least 4.5 sigma | 308 mV / 15.7 mV, 19.7 sigma | sf, 1.01 V | bitcell | met |
+| split_fast | at least 0 mV | 225.2 mV | sf | split | met |
+| split_robust | at least 0 mV | 373.9 mV | sf | split | met |
+| split_fast_budget (project) | at least 60 mV | 225.2 mV | sf | split | met |
+| split_robust_budget (project) | at least 96 mV | 373.9 mV | sf | split | met |
+| split_fast_mismatch (project, 3 sigma of 20 samples) | at least 60 mV | 203.0 mV | ss, edge at 4.5 ns | split_phase | met |
+| split_sae_fast (project, no ripple) | at least 200 mV | 242.0 mV | sf | read | met |
+| sense_high_line (project) | at least 98 % | 99.32 % | ss | read | met |
+| sa_offset (sigma of 40 seeds) | reported | 8.16 mV | tt | sa_offset | measured |
+| sa_offset_sigma (project, 40 seeds a corner) | at most 12 mV | 8.56 mV | ss | sa_offset | met |
+| sa_offset_nominal (project, no mismatch) | -3 to 3 mV | -1.11 mV | fs | sa_offset | met |
+| goal split_fast_sigmas | at least 5 | 27.6 | | split, sa_offset | met |
+| goal split_robust_sigmas | at least 8 | 45.8 | | split, sa_offset | met |
+| in_reg_setup, rising / falling (project) | at most 0.3 ns | 0.187 / 0.177 ns | ss | in_reg | met |
+| in_reg_hold, rising / falling (project) | at most 0 ns | -0.077 / -0.068 ns | ff | in_reg | met |
+| in_reg_window, rising / falling (project) | 0 errors | 0 | every corner | in_reg | met |
+| in_reg_setup at 1.01 V, rising / falling (project) | at most 0.3 ns | 0.215 / 0.206 ns | ss, 1.01 V | in_reg | met |
+| in_reg_hold at 1.01 V, rising / falling (project) | at most 0 ns | -0.111 / -0.101 ns | sf, 1.01 V | in_reg | met |
+| in_reg_window at 1.01 V, rising / falling (project) | 0 errors | 0 | ss, sf, fs at 1.01 V | in_reg | met |
+| write_low_supply (project) | at most 2.0 ns | 1.740 ns | fs, 1.01 V | write | met |
+| allocate_low_supply (project) | at most 2.0 ns | 1.665 ns | fs, 1.01 V | checkpoint | met |
+| restore_low_supply (project) | at most 2.0 ns | 1.782 ns | fs, 1.01 V | checkpoint | met |
+| read, write, checkpoint errors at 1.01 V (project) | 0 | 0, 0, 0 | ss, sf, fs at 1.01 V | read, write, checkpoint | met |
+| bit cell write margin, mean / sigma (project) | at least 4.5 sigma | 343 mV / 16.9 mV, 20.3 sigma | sf, 1.01 V | bitcell | met |
+| bit cell allocate flip margin (project) | at least 4.5 sigma | 321 mV / 23.0 mV, 13.9 sigma | sf, 1.01 V | bitcell | met |
+| bit cell allocate retention margin (project) | at least 4.5 sigma | 250 mV / 8.1 mV, 30.9 sigma | fs, 1.01 V | bitcell | met |
+| bit cell restore margin (project) | at least 4.5 sigma | 361 mV / 9.2 mV, 39.1 sigma | fs, 1.01 V | bitcell | met |
 | energy, model_read | | | | model | not built yet |
 | controller_bench, controller_reset | | | | cocotb | not built yet |
 | flow_violations, flow_setup, flow_hold, flow_area | | | | flow | not built yet |
@@ -102,18 +114,35 @@ listed in signoff/pending.
 The bit cell margins are taken per sample from DC fights with the loops opened, with
 30 fixed seeds a corner; a goal divides the smallest mean by the largest sigma.
 
+The drawn cells' configuration, in the same run:
+
+| Cell or row | Limit | Worst | Where | Status |
+| --- | --- | --- | --- | --- |
+| DRC, LVS, extraction of rat_bit, sense_amp, write_driver | no violation, match | clean; 72, 29 and 16 devices match | | met |
+| bitcell_worst_margin (every sample of 30) | at least 0.1 V | 0.239 V | fs, 1.01 V, sample 14 | met |
+| sense_amp_offset_sigma (40 seeds) | at most 12 mV | 8.16 mV | tt | met |
+| write_driver_discharge (16-cell write bitline, 62 fF) | at most 0.4 ns | 0.350 ns | ss | met |
+
+The planted faults were all caught in that run: replica_double (the fast replica with
+eight cells) gives a split at sense enable of 159.3 mV at sf, under the 200 mV row at four
+corners; isolation_on (the sense amplifier's isolation held on) leaves the high bitline
+at 96.4 % of VDD at ff, under the 98 % row at all five; crossed_checkpoint (a checkpoint
+latch drawn with its nodes crossed) fails LVS of rat_bit.
+
+One crossing of the ranges outside the locked corners fails and is listed in
+signoff/pending: slow devices at -20 C and 1.01 V (see doc/failures.rst, crossed corners).
+
 ### CPU time of the long benches
 
-| Bench at ss | CPU time | Run |
+| Bench | CPU time | Run |
 | --- | --- | --- |
-| read | 181 s | `signoff sim signoff/esstash.toml read --corner ss` (commit 361a0c9, same circuit) |
-| split | 1,099 s | `signoff sim signoff/esstash.toml split --corner ss` (commit 361a0c9, same circuit) |
-| pattern | about 2,500 s | the ngspice run of pattern at ss inside the whole run above, read from the process's CPU time every 30 s |
+| pattern | tt 1,641 s, ss 1,431 s, ff 1,652 s, sf 1,564 s, fs 1,568 s | the `.ci/run` above, each ngspice process's CPU time read every 20 s (so up to 20 s low) |
+| split | tt 591 s, ss 871 s, ff 345 s, sf 851 s, fs 769 s | the same run and reading |
+| read | about 130 s a corner | the same run and reading |
 
-The pattern took between 2,500 s (ss) and 2,890 s (ff) of CPU at the five corners of the
-whole run, and one `signoff sim signoff/esstash.toml pattern --corner tt` took 2,882 s.
-These are over the plan's 30-minute estimate, so the pattern bench's limit is 90 minutes.
-The whole `.ci/run` took 62 minutes on 8 cores.
+The pattern and split decks use KLU (`.option klu`), after their figures were compared
+with and without it. The whole `.ci/run` above took 2,512 s (42 minutes) on 8 cores; for
+its first two minutes a leftover fault run of the previous commit shared the cores.
 
 ## Layout of the repository
 
