@@ -121,7 +121,8 @@ Measured performance
 --------------------
 
 Worst over the five corners (tt 1.2 V 27 C, ss 1.08 V 105 C, ff 1.32 V -20 C, sf and fs
-1.08 V -20 C), from the run named above.
+1.08 V -20 C), from the run named above. A limit marked project is the design's own
+budget; the specification's row on that figure is weaker or only reported.
 
 .. list-table::
    :header-rows: 1
@@ -155,19 +156,19 @@ Worst over the five corners (tt 1.2 V 27 C, ss 1.08 V 105 C, ff 1.32 V -20 C, sf
      - 1.740, 1.665, 1.782 ns
      - fs
    * - Fast-mode split at sense enable, under ripple
-     - 60 mV
+     - 60 mV (project)
      - 225.2 mV
      - sf
    * - Robust-mode split at sense enable, under ripple
-     - 96 mV
+     - 96 mV (project)
      - 373.9 mV
      - sf
    * - Sense amplifier offset, sigma of 40 seeds
-     - 12 mV
+     - 12 mV (project)
      - 8.56 mV
      - ss
    * - Input setup, rising / falling edge, at 1.01 V
-     - 0.3 ns
+     - 0.3 ns (project)
      - 0.215 / 0.206 ns
      - ss
    * - Pattern of 64 accesses under ripple, errors

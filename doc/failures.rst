@@ -231,9 +231,11 @@ Replica fault no longer caught after the wordline change
   97 mV at ss. The larger wordline drivers (9 um) that brought the fast read under 1.8 ns
   start the cells earlier against the replica, and both splits grew: the clean extracted
   design gives 242 (sf) to 315 mV (ff), the doubled replica 159 (sf) to 220 mV (ff), so
-  the CI run on the clone of commit f4b39e8 would have passed the fault had its patch
-  applied (it did not: the patch's context still named the replica's old 49 fF load). The
+  at 150 mV the fault went uncaught in a faults-only run of that circuit; CI on commit
+  f4b39e8 did not get that far, because the patch's context still named the replica's
+  old 49 fF load and the patch did not apply. The
   row is now 200 mV, about 40 mV under the clean worst corner, and the doubled replica
-  fails it at sf, ss, fs and tt (`signoff run signoff/esstash.toml --only faults`). A
-  doubled replica still reads right in this design (159 mV is far over 5 sigma of
-  offset); the row guards the timing's set point, not the function.
+  fails it at sf, ss, fs and tt (`signoff run signoff/esstash.toml --only faults`, and the
+  CI run on commit 5f24d81). The doubled replica's 159 mV without ripple is far over
+  5 sigma of offset, so it would likely still read right; its split under ripple was
+  not run. The row guards the timing's set point, not the function.
