@@ -239,3 +239,24 @@ Replica fault no longer caught after the wordline change
   CI run on commit 5f24d81). The doubled replica's 159 mV without ripple is far over
   5 sigma of offset, so it would likely still read right; its split under ripple was
   not run. The row guards the timing's set point, not the function.
+
+Previous row's wordline fired again at ss, 1.01 V
+  Reading the read bench's waveforms at ss and 1.01 V after the CI run on commit 5f24d81
+  showed the race of the note above in the third cycle (row 14 to row 15, RA0 rising):
+  the address register's output crossed VDD/2 0.73 ns after CLK at the pin, WLEN 0.12 ns
+  later, so row 14's wordline rose to 1.03 V before row 15's, both bitlines fell, and the
+  split at sense enable was 9.3 mV. The bench still counted no error, because the nominal
+  sense amplifier has almost no offset; with 8.6 mV of offset sigma it would fail often.
+  No row saw it: split_sae_fast runs only at the five corners. WLEN now waits through
+  D1W, a 0.3 um inverter and a plain one (about 0.29 ns at ss, 1.01 V); the wrong row's
+  pulse is 2 mV and the split 253 mV there (scratch copies of the read deck with delays
+  of 0.12, 0.29 and 0.43 ns gave pulses of 44, 2 and 1 mV). CKEN and WWEN do not move.
+  The fast read at ss rises from 1.77 to 2.01 ns (`signoff sim` of the read bench at ss,
+  extracted cells), so the 1.8 ns stretch row is missed again. A project row,
+  split_sae_fast_low_supply, now holds the split at 150 mV or more at ss, sf and fs with
+  1.01 V. The same reading of the write bench found the previous write row's wordline at
+  0.50 V while row 15 is written at ss, 1.01 V (WWEN does not wait either); a scratch copy
+  with a real cell in row 14 holding the opposite data saw it move by 7 mV and keep its
+  value. WWEN was not delayed, because the write row at ss has 0.16 ns of margin; the
+  write bench has no real cell in row 14, so it cannot see a disturbance there.
+

@@ -75,7 +75,7 @@ C {lab_pin.sym} 800 330 2 0 {name=l45 sig_type=std_logic lab=MODEB}
 C {lab_pin.sym} 760 360 0 0 {name=l46 sig_type=std_logic lab=MODE}
 C {lab_pin.sym} 800 390 2 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 360 2 0 {name=l48 sig_type=std_logic lab=VSS}
-T {D1: CLK plus two stages for the WLEN and CKEN start; D1B is kept small so WLEN waits for the slowest address (a stronger one fired the previous row at ss, 1.01 V)} -40 520 0 0 0.25 0.25 {}
+T {D1: CLK plus two stages for the WLEN and CKEN start; D1B is kept small (a stronger one fired the previous row at ss, 1.01 V), and WLEN waits further through D1W} -40 520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MPD1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 2 0 {name=l49 sig_type=std_logic lab=D1B}
 C {lab_pin.sym} -20 720 0 0 {name=l50 sig_type=std_logic lab=CK}
@@ -249,10 +249,10 @@ C {lab_pin.sym} 280 2130 2 0 {name=l181 sig_type=std_logic lab=WWEN}
 C {lab_pin.sym} 240 2160 0 0 {name=l182 sig_type=std_logic lab=WWENB}
 C {lab_pin.sym} 280 2190 2 0 {name=l183 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 2160 2 0 {name=l184 sig_type=std_logic lab=VSS}
-T {WLEN = D1 until the replica trips, off while RESTORING; 9u in the PMOS stack for a sharp WLENP edge, then a driver for six decoders (about 0.4 pF)} -40 2320 0 0 0.25 0.25 {}
+T {WLEN = D1 delayed by D1W until the replica trips, off while RESTORING; 9u in the PMOS stack for a sharp WLENP edge, then a driver for six decoders (about 0.4 pF)} -40 2320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2520 0 0 {name=MPWL_0 l=0.13u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2550 2 0 {name=l185 sig_type=std_logic lab=WLENP}
-C {lab_pin.sym} -20 2520 0 0 {name=l186 sig_type=std_logic lab=D1B}
+C {lab_pin.sym} -20 2520 0 0 {name=l186 sig_type=std_logic lab=D1WB}
 C {lab_pin.sym} 20 2490 2 0 {name=l187 sig_type=std_logic lab=wl_p0}
 C {lab_pin.sym} 20 2520 2 0 {name=l188 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 2520 0 0 {name=MPWL_1 l=0.13u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 540 2490 2 0 {name=l195 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 2520 2 0 {name=l196 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 2520 0 0 {name=MNWL_0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 2490 2 0 {name=l197 sig_type=std_logic lab=WLENP}
-C {lab_pin.sym} 760 2520 0 0 {name=l198 sig_type=std_logic lab=D1B}
+C {lab_pin.sym} 760 2520 0 0 {name=l198 sig_type=std_logic lab=D1WB}
 C {lab_pin.sym} 800 2550 2 0 {name=l199 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 2520 2 0 {name=l200 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2520 0 0 {name=MNWL_1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -300,6 +300,27 @@ C {lab_pin.sym} 280 2670 2 0 {name=l221 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 240 2700 0 0 {name=l222 sig_type=std_logic lab=WLENB}
 C {lab_pin.sym} 280 2730 2 0 {name=l223 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 2700 2 0 {name=l224 sig_type=std_logic lab=VSS}
+T {D1W: WLEN waits about 0.3 ns more than CKEN, for the address register's late output at its setup limit and the predecode (without it the previous row fired in full at ss, 1.01 V); 0.3 um gates set the delay} 520 2640 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2760 0 0 {name=MPDW1 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2790 2 0 {name=l443 sig_type=std_logic lab=D1W}
+C {lab_pin.sym} 500 2760 0 0 {name=l444 sig_type=std_logic lab=D1B}
+C {lab_pin.sym} 540 2730 2 0 {name=l445 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 2760 2 0 {name=l446 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2760 0 0 {name=MNDW1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 2730 2 0 {name=l447 sig_type=std_logic lab=D1W}
+C {lab_pin.sym} 760 2760 0 0 {name=l448 sig_type=std_logic lab=D1B}
+C {lab_pin.sym} 800 2790 2 0 {name=l449 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 2760 2 0 {name=l450 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2760 0 0 {name=MPDW2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 2790 2 0 {name=l451 sig_type=std_logic lab=D1WB}
+C {lab_pin.sym} 1020 2760 0 0 {name=l452 sig_type=std_logic lab=D1W}
+C {lab_pin.sym} 1060 2730 2 0 {name=l453 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 2760 2 0 {name=l454 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2760 0 0 {name=MNDW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2730 2 0 {name=l455 sig_type=std_logic lab=D1WB}
+C {lab_pin.sym} 1280 2760 0 0 {name=l456 sig_type=std_logic lab=D1W}
+C {lab_pin.sym} 1320 2790 2 0 {name=l457 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 2760 2 0 {name=l458 sig_type=std_logic lab=VSS}
 T {replica wordline, loaded like a real one (20 fF is the wire of six drawn cells); taken from WLENP so it leads the real WL by the decoder delay} -40 2860 0 0 0.25 0.25 {}
 T {which cancels most of the trip to SAE delay} -40 3040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3240 0 0 {name=MPRW1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
