@@ -11,7 +11,7 @@ validity and age and drives the slice's enables.
 The bit cell with its four checkpoint cells, the sense amplifier and the write driver are
 drawn, and every figure below is simulated with their extracted layout (capacitance only)
 and with the other blocks from their schematics and estimated wire loads. Each figure comes
-from one `.ci/run` on a clean clone of commit 5f24d81, which the README's results table
+from one `.ci/run` on a clean clone of commit 6d35c07, which the README's results table
 names row by row.
 
 Operation
@@ -133,35 +133,35 @@ budget; the specification's row on that figure is weaker or only reported.
      - Where
    * - Fast read, CLK to RD
      - 2.5 ns
-     - 1.771 ns
+     - 2.012 ns
      - ss
    * - Robust read, CLK to RD
      - 4.0 ns
-     - 2.031 ns
+     - 2.272 ns
      - ss
    * - Write
      - 2.0 ns
-     - 1.840 ns
+     - 1.808 ns
      - ss
    * - Allocate
      - 2.0 ns
-     - 1.770 ns
+     - 1.769 ns
      - ss
    * - Restore
      - 2.0 ns
-     - 1.835 ns
+     - 1.838 ns
      - ss
    * - Write, allocate, restore at 1.01 V
      - 2.0 ns
-     - 1.740, 1.665, 1.782 ns
+     - 1.708, 1.668, 1.787 ns
      - fs
    * - Fast-mode split at sense enable, under ripple
      - 60 mV (project)
-     - 225.2 mV
+     - 250.3 mV
      - sf
    * - Robust-mode split at sense enable, under ripple
      - 96 mV (project)
-     - 373.9 mV
+     - 400.0 mV
      - sf
    * - Sense amplifier offset, sigma of 40 seeds
      - 12 mV (project)

@@ -152,7 +152,8 @@ the README's table.
      - The fast read spent 0.7 ns in the output stage and the replica-to-SAE path.
      - moderate
      - Buffered output stage (latch node to RD 0.06 to 0.07 ns at ss) and a sharper WLENP
-       edge; WLEN still waits for the slowest address.
+       edge. WLEN later had to wait 0.29 ns more for the slowest address at 1.01 V, so the
+       fast read at ss is 2.01 ns and the 1.8 ns stretch row is missed; 2.5 ns is met.
      - Read bench, rows read_fast and read_fast_stretch with the three cells extracted.
      - yes, every corner
    * - RV5

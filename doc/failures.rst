@@ -238,7 +238,9 @@ Replica fault no longer caught after the wordline change
   fails it at sf, ss, fs and tt (`signoff run signoff/esstash.toml --only faults`, and the
   CI run on commit 5f24d81). The doubled replica's 159 mV without ripple is far over
   5 sigma of offset, so it would likely still read right; its split under ripple was
-  not run. The row guards the timing's set point, not the function.
+  not run. The row guards the timing's set point, not the function. With the wordline
+  enable's wait of the next note, the clean design gives 258 mV at sf and the doubled
+  replica 179 mV at sf and 190 mV at ss (CI run on commit 6d35c07).
 
 Previous row's wordline fired again at ss, 1.01 V
   Reading the read bench's waveforms at ss and 1.01 V after the CI run on commit 5f24d81

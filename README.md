@@ -61,7 +61,7 @@ CI prints.
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit 5f24d81, which ran
+All figures come from one `.ci/run` on a clean clone of commit 6d35c07, which ran
 `signoff run` on signoff/esstash.toml and then on signoff/esstash_drawn.toml. In both,
 the bit cell, the sense amplifier and the write driver are simulated from their drawn
 and extracted layout (capacitance only); every other block is simulated from its
@@ -73,35 +73,36 @@ was SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Bench | Status |
 | --- | --- | --- | --- | --- | --- |
-| read_fast (CLK to RD, fast mode) | at most 2.5 ns | 1.771 ns | ss | read | met |
-| read_fast_stretch | at most 1.8 ns | 1.771 ns | ss | read | met |
-| read_robust | at most 4.0 ns | 2.031 ns | ss | read | met |
-| write (CLK falling to cell at 90 %) | at most 2.0 ns | 1.840 ns | ss | write | met |
-| allocate | at most 2.0 ns | 1.770 ns | ss | checkpoint | met |
-| restore | at most 2.0 ns | 1.835 ns | ss | checkpoint | met |
+| read_fast (CLK to RD, fast mode) | at most 2.5 ns | 2.012 ns | ss | read | met |
+| read_fast_stretch | at most 1.8 ns | 2.012 ns | ss | read | missed (stretch, gates nothing; the wordline enable waits for the address, see doc/failures.rst) |
+| read_robust | at most 4.0 ns | 2.272 ns | ss | read | met |
+| write (CLK falling to cell at 90 %) | at most 2.0 ns | 1.808 ns | ss | write | met |
+| allocate | at most 2.0 ns | 1.769 ns | ss | checkpoint | met |
+| restore | at most 2.0 ns | 1.838 ns | ss | checkpoint | met |
 | function_tt (pattern errors) | 0 | 0 | tt | pattern | met |
 | function (pattern errors) | 0 | 0 | every corner | pattern | met |
-| split_fast | at least 0 mV | 225.2 mV | sf | split | met |
-| split_robust | at least 0 mV | 373.9 mV | sf | split | met |
-| split_fast_budget (project) | at least 60 mV | 225.2 mV | sf | split | met |
-| split_robust_budget (project) | at least 96 mV | 373.9 mV | sf | split | met |
-| split_fast_mismatch (project, 3 sigma of 20 samples) | at least 60 mV | 203.0 mV | ss, edge at 4.5 ns | split_phase | met |
-| split_sae_fast (project, no ripple) | at least 200 mV | 242.0 mV | sf | read | met |
-| sense_high_line (project) | at least 98 % | 99.32 % | ss | read | met |
+| split_fast | at least 0 mV | 250.3 mV | sf | split | met |
+| split_robust | at least 0 mV | 400.0 mV | sf | split | met |
+| split_fast_budget (project) | at least 60 mV | 250.3 mV | sf | split | met |
+| split_robust_budget (project) | at least 96 mV | 400.0 mV | sf | split | met |
+| split_fast_mismatch (project, 3 sigma of 20 samples) | at least 60 mV | 238.3 mV | ss, edge at 4.5 ns | split_phase | met |
+| split_sae_fast (project, no ripple) | at least 200 mV | 258.2 mV | sf | read | met |
+| split_sae_fast_low_supply (project, no ripple) | at least 150 mV | 240.3 mV | sf, 1.01 V | read | met |
+| sense_high_line (project) | at least 98 % | 99.22 % | ss | read | met |
 | sa_offset (sigma of 40 seeds) | reported | 8.16 mV | tt | sa_offset | measured |
 | sa_offset_sigma (project, 40 seeds a corner) | at most 12 mV | 8.56 mV | ss | sa_offset | met |
 | sa_offset_nominal (project, no mismatch) | -3 to 3 mV | -1.11 mV | fs | sa_offset | met |
-| goal split_fast_sigmas | at least 5 | 27.6 | | split, sa_offset | met |
-| goal split_robust_sigmas | at least 8 | 45.8 | | split, sa_offset | met |
+| goal split_fast_sigmas | at least 5 | 30.7 | | split, sa_offset | met |
+| goal split_robust_sigmas | at least 8 | 49.0 | | split, sa_offset | met |
 | in_reg_setup, rising / falling (project) | at most 0.3 ns | 0.187 / 0.177 ns | ss | in_reg | met |
 | in_reg_hold, rising / falling (project) | at most 0 ns | -0.077 / -0.068 ns | ff | in_reg | met |
 | in_reg_window, rising / falling (project) | 0 errors | 0 | every corner | in_reg | met |
 | in_reg_setup at 1.01 V, rising / falling (project) | at most 0.3 ns | 0.215 / 0.206 ns | ss, 1.01 V | in_reg | met |
 | in_reg_hold at 1.01 V, rising / falling (project) | at most 0 ns | -0.111 / -0.101 ns | sf, 1.01 V | in_reg | met |
 | in_reg_window at 1.01 V, rising / falling (project) | 0 errors | 0 | ss, sf, fs at 1.01 V | in_reg | met |
-| write_low_supply (project) | at most 2.0 ns | 1.740 ns | fs, 1.01 V | write | met |
-| allocate_low_supply (project) | at most 2.0 ns | 1.665 ns | fs, 1.01 V | checkpoint | met |
-| restore_low_supply (project) | at most 2.0 ns | 1.782 ns | fs, 1.01 V | checkpoint | met |
+| write_low_supply (project) | at most 2.0 ns | 1.708 ns | fs, 1.01 V | write | met |
+| allocate_low_supply (project) | at most 2.0 ns | 1.668 ns | fs, 1.01 V | checkpoint | met |
+| restore_low_supply (project) | at most 2.0 ns | 1.787 ns | fs, 1.01 V | checkpoint | met |
 | read, write, checkpoint errors at 1.01 V (project) | 0 | 0, 0, 0 | ss, sf, fs at 1.01 V | read, write, checkpoint | met |
 | bit cell write margin, mean / sigma (project) | at least 4.5 sigma | 343 mV / 16.9 mV, 20.3 sigma | sf, 1.01 V | bitcell | met |
 | bit cell allocate flip margin (project) | at least 4.5 sigma | 321 mV / 23.0 mV, 13.9 sigma | sf, 1.01 V | bitcell | met |
@@ -124,8 +125,8 @@ The drawn cells' configuration, in the same run:
 | write_driver_discharge (16-cell write bitline, 62 fF) | at most 0.4 ns | 0.350 ns | ss | met |
 
 The planted faults were all caught in that run: replica_double (the fast replica with
-eight cells) gives a split at sense enable of 159.3 mV at sf, under the 200 mV row at four
-corners; isolation_on (the sense amplifier's isolation held on) leaves the high bitline
+eight cells) gives a split at sense enable of 179.3 mV at sf, under the 200 mV row at sf and ss;
+isolation_on (the sense amplifier's isolation held on) leaves the high bitline
 at 96.4 % of VDD at ff, under the 98 % row at all five; crossed_checkpoint (a checkpoint
 latch drawn with its nodes crossed) fails LVS of rat_bit.
 
@@ -136,13 +137,12 @@ signoff/pending: slow devices at -20 C and 1.01 V (see doc/failures.rst, crossed
 
 | Bench | CPU time | Run |
 | --- | --- | --- |
-| pattern | tt 1,641 s, ss 1,431 s, ff 1,652 s, sf 1,564 s, fs 1,568 s | the `.ci/run` above, each ngspice process's CPU time read every 20 s (so up to 20 s low) |
-| split | tt 591 s, ss 871 s, ff 345 s, sf 851 s, fs 769 s | the same run and reading |
-| read | about 130 s a corner | the same run and reading |
+| pattern | tt 1,645 s, ss 1,462 s, ff 1,677 s, sf 1,585 s, fs 1,567 s | the `.ci/run` above, each ngspice process's CPU time read every 20 s (so up to 20 s low) |
+| split | tt 780 s, ss 1,175 s, ff 567 s, sf 929 s, fs 899 s | the same run and reading |
+| read | about 160 s a corner | the same run and reading |
 
 The pattern and split decks use KLU (`.option klu`), after their figures were compared
-with and without it. The whole `.ci/run` above took 2,512 s (42 minutes) on 8 cores; for
-its first two minutes a leftover fault run of the previous commit shared the cores.
+with and without it. The whole `.ci/run` above took 2,614 s (44 minutes) on 8 cores.
 
 ## Layout of the repository
 
