@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout plots rtl cases sim test pytest signoff clean
+.PHONY: all netlists layout plots rtl cases sim controller flow model patterns test pytest signoff clean
 
 all: netlists layout rtl
 
@@ -51,6 +51,13 @@ cases:
 
 sim: all
 	signoff sim signoff/esstash.toml pattern --corner tt
+
+# the controller's cocotb bench and reset test, and its OpenROAD flow into build/flow
+controller:
+	$(PYTHON) rtl/tb/run_controller.py
+
+flow:
+	flow/run.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests

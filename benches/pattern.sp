@@ -3,8 +3,9 @@
 * The supply ramps from 0 V, so every latch and the timing block start from power-up.
 * The controller and the rename-stage pattern run in Icarus through d_cosim; their
 * outputs leave through the kit flip-flop's clock-to-Q (Liberty, smallest load) and
-* kit buffers. RD and the full cells are sampled at the end of every cycle, and the
-* post script compares them with the expected file.
+* kit buffers. A ROM row acts in the slice cycle after the one that carries it. RD and
+* the full cells are sampled at the end of every cycle, and the post script compares
+* them with the expected file.
 
 .include $ROOT/spice/esstash_slice.spice
 .param period = 6.3n
@@ -166,7 +167,7 @@ XCrd5_0 rd5_0 0 cparasitic C=12.5f
 
 * KLU: at tt all 912 samples matched the default solver's within 0.1 mV
 .option klu
-.tran 50p {first_edge + 19*period}
+.tran 50p {first_edge + 18*period}
 
 .control
 set num_threads=1
@@ -179,11 +180,11 @@ save clk
 + xslice.xbit8_5.q xslice.xbit9_5.q xslice.xbit10_5.q xslice.xbit11_5.q xslice.xbit12_5.q xslice.xbit13_5.q xslice.xbit14_5.q
 run
 
-* samples at the end of cycles 3 to 18
+* samples at the end of cycles 2 to 17
 echo "# cycle port bit volts" > rd_samples.txt
 echo "# cycle entry bit volts" > map_samples.txt
-let cycle = 3
-while cycle lt 19
+let cycle = 2
+while cycle lt 18
   let at = first_edge_c + (cycle + 1) * period_c - 0.2n
   foreach port 0 1 2 3 4 5
     foreach bit 0 1 2 3 4 5

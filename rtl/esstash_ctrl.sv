@@ -1,8 +1,9 @@
 // The controller keeps the valid bit and the age order of the four checkpoints and turns
-// the rename stage's requests into the slice's one-hot enables. An allocate takes the lowest
-// free checkpoint, and a restore frees its checkpoint with every younger one and squashes the
-// whole group (no read, write or allocate). Illegal requests are refused one by one and flag
-// error while the legal requests of the same cycle still act.
+// the rename stage's requests into the slice's one-hot enables. Read, allocate and restore
+// enables are combinational from the registered state and this cycle's requests, so a request
+// acts in the next slice cycle, and the write enables follow one register later for the
+// slice's falling-edge capture. A restore frees its checkpoint with every younger one and
+// squashes the group, and an illegal request is refused alone and flags error.
 
 `timescale 1ns/1ps
 
@@ -31,7 +32,6 @@ module esstash_ctrl (
     // checkpoint state
     logic [3:0] valid;
     logic [3:0][3:0] younger;
-    logic [1:0] we_group;
 
     // request legality
     logic       tag_clash;
@@ -82,20 +82,23 @@ module esstash_ctrl (
 
     assign we_resolved = {we_in[1], we_in[0] && !(we_in[1] && wa0 == wa1)};
 
-    // state and outputs
+    // slice enables for this cycle's group
+    assign re        = restore_ok ? 6'b000000 : re_in;
+    assign alloc     = pick;
+    assign restore   = restore_ok ? (4'b0001 << restore_tag) : 4'b0000;
+    assign alloc_tag = alloc_ok ? pick_tag : 2'd0;
+    assign full      = (valid == 4'b1111);
+    assign hold      = restore_ok;
+    assign error     = restore_bad || release_bad || alloc_bad;
+
+    // The slice captures WE at a falling edge but RE at a rising one, so the write enables
+    // are registered once here. A group's writes then land in the low phase of the slice
+    // cycle that runs its reads and its allocate.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            valid     <= 4'b0000;
-            younger   <= '0;
-            we_group  <= 2'b00;
-            re        <= 6'b000000;
-            we        <= 2'b00;
-            alloc     <= 4'b0000;
-            restore   <= 4'b0000;
-            alloc_tag <= 2'd0;
-            full      <= 1'b0;
-            hold      <= 1'b0;
-            error     <= 1'b0;
+            valid   <= 4'b0000;
+            younger <= '0;
+            we      <= 2'b00;
         end else begin
             valid <= (valid & ~freed) | pick;
 
@@ -106,19 +109,7 @@ module esstash_ctrl (
                     younger[i] <= (younger[i] & ~freed) | (valid[i] ? pick : 4'b0000);
             end
 
-            // The slice captures WE at a falling edge but RE at a rising one, so the write
-            // enables take one stage more than the reads. That puts a group's writes in the
-            // low phase of the slice cycle that runs its reads and its allocate.
-            we_group <= restore_ok ? 2'b00 : we_resolved;
-            we       <= we_group;
-
-            re        <= restore_ok ? 6'b000000 : re_in;
-            alloc     <= pick;
-            alloc_tag <= alloc_ok ? pick_tag : 2'd0;
-            restore   <= restore_ok ? (4'b0001 << restore_tag) : 4'b0000;
-            full      <= (((valid & ~freed) | pick) == 4'b1111);
-            hold      <= restore_ok;
-            error     <= restore_bad || release_bad || alloc_bad;
+            we <= restore_ok ? 2'b00 : we_resolved;
         end
     end
 

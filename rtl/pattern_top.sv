@@ -5,12 +5,12 @@
 module pattern_top (
     input  logic       CLK,
     output logic [5:0] RE,
-    output logic [3:0] RA0 = '0,
-    output logic [3:0] RA1 = '0,
-    output logic [3:0] RA2 = '0,
-    output logic [3:0] RA3 = '0,
-    output logic [3:0] RA4 = '0,
-    output logic [3:0] RA5 = '0,
+    output logic [3:0] RA0,
+    output logic [3:0] RA1,
+    output logic [3:0] RA2,
+    output logic [3:0] RA3,
+    output logic [3:0] RA4,
+    output logic [3:0] RA5,
     output logic [1:0] WE,
     output logic [3:0] WA0 = '0,
     output logic [3:0] WA1 = '0,
@@ -18,7 +18,7 @@ module pattern_top (
     output logic [5:0] WD1 = '0,
     output logic [3:0] ALLOC,
     output logic [3:0] RESTORE,
-    output logic       MODE = 1'b0,
+    output logic       MODE,
     output logic       RST_N
 );
 
@@ -26,11 +26,9 @@ module pattern_top (
 
     // Power-on values come from the declarations because the bench has no reset pin.
     // RST_N starts unknown and falls one delta after time 0, so the controller's reset
-    // process is already waiting for the edge and clears its outputs before the first clock.
+    // process is already waiting for the edge and clears its state before the first clock.
     int          row = 0;
     stim_t       stim = '0;
-    logic [3:0]  wa0_group = '0, wa1_group = '0;
-    logic [5:0]  wd0_group = '0, wd1_group = '0;
 
     initial #0 RST_N = 1'b0;
 
@@ -41,27 +39,21 @@ module pattern_top (
         RST_N <= (row >= RESET_ROWS);
     end
 
-    // read addresses and mode, registered with re, alloc and restore
-    always_ff @(posedge CLK) begin
-        RA0  <= stim.ra0;
-        RA1  <= stim.ra1;
-        RA2  <= stim.ra2;
-        RA3  <= stim.ra3;
-        RA4  <= stim.ra4;
-        RA5  <= stim.ra5;
-        MODE <= stim.mode;
-    end
+    // read addresses and mode go straight to the slice with re, alloc and restore
+    assign RA0  = stim.ra0;
+    assign RA1  = stim.ra1;
+    assign RA2  = stim.ra2;
+    assign RA3  = stim.ra3;
+    assign RA4  = stim.ra4;
+    assign RA5  = stim.ra5;
+    assign MODE = stim.mode;
 
-    // write addresses and data, one stage more to stay with we
+    // write addresses and data registered once, like we
     always_ff @(posedge CLK) begin
-        wa0_group <= stim.wa0;
-        wa1_group <= stim.wa1;
-        wd0_group <= stim.wd0;
-        wd1_group <= stim.wd1;
-        WA0       <= wa0_group;
-        WA1       <= wa1_group;
-        WD0       <= wd0_group;
-        WD1       <= wd1_group;
+        WA0 <= stim.wa0;
+        WA1 <= stim.wa1;
+        WD0 <= stim.wd0;
+        WD1 <= stim.wd1;
     end
 
     esstash_ctrl ctrl (

@@ -15,10 +15,11 @@ FULL_ENTRY = 15
 FULL_BIT = 5
 
 # ROM row n reaches the controller in cycle n (cycle n starts at rising CLK edge n of
-# pattern_top). The controller registers it at edge n + 1 and the slice captures it at
-# edge n + 2, so row n acts in slice cycle n + 2.
+# pattern_top). The slice captures the controller's enables with RA and MODE at edge
+# n + 1 and the registered we with WA and WD at the falling edge after it, so row n acts
+# in slice cycle n + 1.
 RESET_ROWS = 1
-SLICE_OFFSET = 2
+SLICE_OFFSET = 1
 MAX_PATTERN_CYCLES = 16
 PATTERN_ACCESSES = 64
 
@@ -99,18 +100,21 @@ class CtrlOut:
 
 
 class Controller:
-    """Cycle model of rtl/esstash_ctrl.sv, register for register."""
+    """Cycle model of rtl/esstash_ctrl.sv: outputs from the registered state and this
+    cycle's request, then the state update at the rising edge that ends the cycle."""
 
     def __init__(self):
+        self.reset()
+
+    def reset(self):
         self.valid = 0
         self.younger = [0] * CHECKPOINTS
-        self.we_group = 0
-        self.out = CtrlOut()
+        self.we = 0
 
-    def edge(self, rst_n, request):
+    def step(self, rst_n, request):
+        """Outputs during one cycle, then the edge that ends it."""
         if not rst_n:
-            self.__init__()
-            return self.out
+            self.reset()
 
         bit = lambda tag: 1 << tag
         clash = (request.restore is not None and request.release is not None
@@ -142,26 +146,28 @@ class Controller:
         we_resolved = we_in & ~1 if same_entry else we_in
         re_in = sum(bit(p) for p in request.reads)
 
-        younger = []
-        for i in range(CHECKPOINTS):
-            if (freed | pick) & bit(i):
-                younger.append(0)
-            else:
-                younger.append((self.younger[i] & ~freed) | (pick if self.valid & bit(i) else 0))
-        valid = (self.valid & ~freed) | pick
-
         out = CtrlOut(
             re=0 if restore_ok else re_in,
-            we=self.we_group,
+            we=self.we,
             alloc=pick,
             restore=bit(request.restore) if restore_ok else 0,
             alloc_tag=pick_tag if alloc_ok else 0,
-            full=int(valid == 0b1111),
+            full=int(self.valid == 0b1111),
             hold=int(restore_ok),
             error=int(restore_bad or release_bad or alloc_bad),
         )
-        self.we_group = 0 if restore_ok else we_resolved
-        self.valid, self.younger, self.out = valid, younger, out
+
+        if rst_n:
+            younger = []
+            for i in range(CHECKPOINTS):
+                if (freed | pick) & bit(i):
+                    younger.append(0)
+                else:
+                    younger.append((self.younger[i] & ~freed)
+                                   | (pick if self.valid & bit(i) else 0))
+            self.valid = (self.valid & ~freed) | pick
+            self.younger = younger
+            self.we = 0 if restore_ok else we_resolved
         return out
 
 
@@ -183,25 +189,22 @@ class Pins:
 
 
 def bench_pins(rows, edges):
-    """Pins after each rising edge 0 .. edges-1, as pattern_top drives them."""
+    """Pins during cycles 0 .. edges-1 (after each rising edge), as pattern_top drives
+    them."""
     controller = Controller()
     idle = Row()
-    stim = idle
     write_stage = ((0, 0), (0, 0))
-    rst_n = 0
     pins = []
     for edge in range(edges):
-        out = controller.edge(rst_n, stim)
-        ra = tuple(stim.reads.get(p, 0) for p in range(READ_PORTS))
-        wa_next = tuple(stim.writes.get(p, (0, 0))[0] for p in range(WRITE_PORTS))
-        wd_next = tuple(stim.writes.get(p, (0, 0))[1] for p in range(WRITE_PORTS))
-        wa, wd = write_stage
-        pins.append(Pins(rst_n=int(edge >= RESET_ROWS), re=out.re, ra=ra, we=out.we, wa=wa,
-                         wd=wd, alloc=out.alloc, restore=out.restore, mode=stim.mode,
-                         ctrl=out))
-        write_stage = (wa_next, wd_next)
-        rst_n = int(edge >= RESET_ROWS)
         stim = rows[edge] if edge < len(rows) else idle
+        rst_n = int(edge >= RESET_ROWS)
+        out = controller.step(rst_n, stim)
+        ra = tuple(stim.reads.get(p, 0) for p in range(READ_PORTS))
+        wa, wd = write_stage
+        pins.append(Pins(rst_n=rst_n, re=out.re, ra=ra, we=out.we, wa=wa, wd=wd,
+                         alloc=out.alloc, restore=out.restore, mode=stim.mode, ctrl=out))
+        write_stage = (tuple(stim.writes.get(p, (0, 0))[0] for p in range(WRITE_PORTS)),
+                       tuple(stim.writes.get(p, (0, 0))[1] for p in range(WRITE_PORTS)))
     return pins
 
 
@@ -476,7 +479,7 @@ def stim_svh(result):
     width = dict(STIM_FIELDS)
     lines = [
         f"// {HEADER}",
-        "// Row n reaches esstash_ctrl in cycle n and the slice in cycle n + 2.",
+        "// Row n reaches esstash_ctrl in cycle n and the slice in cycle n + 1.",
         "",
         f"localparam int STIM_ROWS = {len(result.rows)};",
         f"localparam int RESET_ROWS = {RESET_ROWS};",

@@ -76,37 +76,46 @@ def request(**fields):
 
 def test_model_allocates_lowest_free_and_frees_younger():
     ctrl = gen.Controller()
-    ctrl.edge(0, request())
-    tags = [ctrl.edge(1, request(alloc=True)).alloc_tag for _ in range(4)]
-    assert tags == [0, 1, 2, 3] and ctrl.out.full
-    out = ctrl.edge(1, request(restore=1, alloc=True, reads={0: 3}))
+    ctrl.step(0, request())
+    tags = [ctrl.step(1, request(alloc=True)).alloc_tag for _ in range(4)]
+    assert tags == [0, 1, 2, 3]
+    assert ctrl.step(1, request()).full
+    out = ctrl.step(1, request(restore=1, alloc=True, reads={0: 3}))
     assert (out.restore, out.alloc, out.re, out.hold, out.error) == (0b0010, 0, 0, 1, 0)
     assert ctrl.valid == 0b0001
 
 
+def test_model_acts_in_the_requesting_cycle():
+    ctrl = gen.Controller()
+    ctrl.step(0, request())
+    out = ctrl.step(1, request(alloc=True, reads={2: 5}, writes={1: (4, 9)}))
+    assert (out.alloc, out.alloc_tag, out.re, out.we, out.full) == (0b0001, 0, 0b000100, 0, 0)
+    assert ctrl.step(1, request()).we == 0b10
+
+
 def test_model_full_allocate_refused_alone():
     ctrl = gen.Controller()
-    ctrl.edge(0, request())
+    ctrl.step(0, request())
     for _ in range(4):
-        ctrl.edge(1, request(alloc=True))
-    out = ctrl.edge(1, request(alloc=True, release=2))
-    assert out.error and out.alloc == 0
+        ctrl.step(1, request(alloc=True))
+    out = ctrl.step(1, request(alloc=True, release=2))
+    assert out.error and out.alloc == 0 and out.full
     assert ctrl.valid == 0b1011
 
 
 def test_model_restore_and_release_of_one_tag():
     ctrl = gen.Controller()
-    ctrl.edge(0, request())
-    ctrl.edge(1, request(alloc=True))
-    out = ctrl.edge(1, request(restore=0, release=0))
+    ctrl.step(0, request())
+    ctrl.step(1, request(alloc=True))
+    out = ctrl.step(1, request(restore=0, release=0))
     assert out.error and out.restore == 0 and ctrl.valid == 0b0001
 
 
 def test_model_write_collision_drops_port_0():
     ctrl = gen.Controller()
-    ctrl.edge(0, request())
-    ctrl.edge(1, request(writes={0: (7, 1), 1: (7, 2)}))
-    assert ctrl.edge(1, request()).we == 0b10
+    ctrl.step(0, request())
+    ctrl.step(1, request(writes={0: (7, 1), 1: (7, 2)}))
+    assert ctrl.step(1, request()).we == 0b10
 
 
 # RTL against the model
@@ -177,9 +186,9 @@ module bench;
         for (int n = 0; n < COUNT; n++) begin
             {rst_n, restore_req, restore_tag, release_req, release_tag, alloc_req,
              wa1, wa0, we_in, re_in} = stimulus[n];
-            #3 clk = 1'b1;
-            #1 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d", re, we, alloc, restore,
+            #2 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d", re, we, alloc, restore,
                         alloc_tag, full, hold, error, ctrl.valid);
+            #1 clk = 1'b1;
             #5 clk = 1'b0;
         end
         $finish;
@@ -217,9 +226,12 @@ def test_controller_matches_model_on_random_requests(tmp_path):
     ctrl = gen.Controller()
     seen = {"error": 0, "hold": 0, "full": 0}
     for n, ((rst_n, req), line) in enumerate(zip(requests, lines[1:])):
-        out = ctrl.edge(rst_n, req)
+        if not rst_n:
+            ctrl.reset()
+        valid = ctrl.valid
+        out = ctrl.step(rst_n, req)
         want = [out.re, out.we, out.alloc, out.restore, out.alloc_tag, out.full, out.hold,
-                out.error, ctrl.valid]
+                out.error, valid]
         assert [int(f) for f in line.split()] == want, f"cycle {n}"
         for key in seen:
             seen[key] += getattr(out, key)
