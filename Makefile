@@ -59,6 +59,13 @@ controller:
 flow:
 	flow/run.sh
 
+# the model at tt, then a million rename-stage accesses with its error probability
+model: all
+	signoff sim signoff/esstash.toml model --corner tt
+
+patterns:
+	$(PYTHON) model/patterns.py --characterisation build/signoff/esstash.sim.model/spec/model/tt/characterisation.json
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
