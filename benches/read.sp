@@ -60,7 +60,11 @@ Xpath RAQ03 RAQ02 RAQ01 RAQ00 REQ0 RAQ13 RAQ12 RAQ11 RAQ10 REQ1 WLEN PCHB SAE
 + 0 0 0 0 0 0 0 0 RD0 RD1 VDD 0 esstash_read_path
 
 .ic v(xpath.xbit15.q)={vdd} v(xpath.xbit15.qb)=0 v(xpath.xbit14.q)=0 v(xpath.xbit14.qb)={vdd}
-.tran 50p 57n
+* The operating point of this circuit failed to converge at tt, and a failed operating point
+* leaves the digital stimulus at X for the whole run. The bench therefore starts with uic
+* from the supply on and every node at 0 but the two stored cells, and its first cycle,
+* which is not timed, powers the registers and the timing block up.
+.tran 50p 57n uic
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * Bench read path: ports 0 and 1 of the critical column, from registered addresses to RD
 * Entries 15 and 14 of bit 5 are full cells on the checkpoint lines AL and RS, the other 14
-* entries hang their read drains on the bitlines, and the other 34 sense amplifiers and
-* precharges load SAE and PCHB.
+* entries hang their read drains on the bitlines, the other 34 sense amplifiers and
+* precharges load SAE and PCHB, and the four idle ports' decoders load WLEN.
 .subckt esstash_read_path RAQ03 RAQ02 RAQ01 RAQ00 REQ0 RAQ13 RAQ12 RAQ11 RAQ10 REQ1
 + WLEN PCHB SAE AL3 AL2 AL1 AL0 RS3 RS2 RS1 RS0 RD0 RD1 VDD VSS
 
@@ -12,6 +12,11 @@ Xdec0 RAQ03 RAQ02 RAQ01 RAQ00 REQ0 WLEN
 Xdec1 RAQ13 RAQ12 RAQ11 RAQ10 REQ1 WLEN
 + WL15P1 WL14P1 WL13P1 WL12P1 WL11P1 WL10P1 WL9P1 WL8P1 WL7P1 WL6P1 WL5P1 WL4P1 WL3P1 WL2P1 WL1P1 WL0P1
 + VDD VSS row_decoder
+
+* ports 2 to 5 idle: their decoders still load WLEN, as in the slice
+Xdecidle VSS VSS VSS VSS VSS WLEN
++ WL15PI WL14PI WL13PI WL12PI WL11PI WL10PI WL9PI WL8PI WL7PI WL6PI WL5PI WL4PI WL3PI WL2PI WL1PI WL0PI
++ VDD VSS row_decoder m=4
 
 * wordline loads: rows 15 and 14 have bit 5 in full, the others are lumped
 Xrow15 VSS VSS VSS VSS WL15P1 WL15P0 VSS VSS VSS esstash_row_load cells=5

@@ -76,6 +76,9 @@ while mode_index lt 2
       if zero_hi - zero_lo lt run_split
         let run_split = zero_hi - zero_lo
       end
+      let step_edge_ns = 1e9 * (start + ripple_lead - open_time)
+      let step_split_mv = 1000 * run_split
+      echo "ripple step: mode $&mode_index sign $&sign edge $&step_edge_ns ns split $&step_split_mv mV"
       if run_split lt smallest
         let smallest = run_split
         let worst_start = start

@@ -44,7 +44,8 @@ the README's table.
        0 ns or less. The pattern bench's bridges carry the kit flip-flop's clock-to-Q
        at the corner.
      - in_reg bench (rows in_reg_hold and in_reg_setup); pattern bench with back-to-back
-       allocates and a restore of the first tag.
+       allocates and a restore of the first tag; the flow holds the controller's outputs
+       to 0.3 ns setup and 0 ns hold at the slice pins (rows flow_setup and flow_hold).
      - yes, every corner
    * - DR4
      - A write captured at CLK rising and launched in the low phase misses 2 ns.
@@ -59,7 +60,8 @@ the README's table.
        isolation fault is aimed at read_fast.
      - Fault runs: replica_double (caught by split_sae_fast, the read bench's split at sense
        enable without ripple at 200 mV or more, which the split rows were too slow to carry)
-       and isolation_on (caught by sense_high_line).
+       and isolation_on (caught by sense_high_line). The isolation fault's effect on the
+       model's read access was run once at tt (it moved by -8 ps, see the failures notes).
      - yes
    * - DR6
      - The pattern bench's CPU time exceeded the deck limit.
@@ -80,8 +82,11 @@ the README's table.
      - An illegal request cancelled legal requests of the same cycle.
      - moderate
      - Each illegal request is refused on its own and sets error.
-     - Directed cocotb cases. The cocotb bench is not built yet.
-     - no
+     - The controller's cocotb bench: both sequences with known answers, then every
+       combination of allocate, release (none or tags 0 to 3) and restore (none or tags 0 to
+       3) from four and from three live checkpoints, checked against the reference model
+       cycle by cycle.
+     - yes, row controller_bench
    * - DR9
      - The bit cell was sized at 1.08 V but runs near 1.01 V under ripple.
      - moderate
@@ -136,8 +141,9 @@ the README's table.
      - ALLOC and RESTORE are one-hot by the controller's construction; the datasheet says
        two RESTORE bits leave the map undefined. RESTORE is now gated by CLK, so a register
        holding several bits at power-up does not fire before the first edge.
-     - The controller's cocotb bench, one-hot in every cycle. Not built yet.
-     - no
+     - The controller's cocotb bench checks alloc and restore one-hot or zero in every
+       cycle of its directed cases and of 24,000 random cycles.
+     - yes, row controller_bench
    * - RV3
      - The sense amplifier had a systematic offset at ss (11.6 mV), measured with one RD
        preset only, and its sigma at tt only.

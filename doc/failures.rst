@@ -262,3 +262,25 @@ Previous row's wordline fired again at ss, 1.01 V
   value. WWEN was not delayed, because the write row at ss has 0.16 ns of margin; the
   write bench has no real cell in row 14, so it cannot see a disturbance there.
 
+
+Read and split benches loaded WLEN with two decoders of six
+  The model's front bench carries all six read decoders on WLEN, and its fast split at
+  sense enable came out about 25 % under the read bench's (194 against 258 mV at sf).
+  The read and split benches held only the decoders of ports 0 and 1, so WLEN, which
+  drives all six in the slice, rose early: with the other four added (one idle
+  instance, m=4) the wordline came 70 ps later at tt while SAE stayed, and
+  split_sae_fast fell to 195.1 mV at sf, under its 200 mV row. The WLEN driver grew
+  (MNWL1 from 3 to 6 um, MPWL2 from 24 to 40 um). With the full load the split is
+  217.3 mV at sf and the fast read 2.041 ns at ss (`signoff sim` of the read bench at
+  every corner, extracted cells); the split under ripple at sf fell from 250.3 to
+  207.9 mV (`signoff sim` of the split bench at sf).
+
+Read bench's operating point failed at tt
+  After the WLEN driver change the read deck's operating point at tt failed gmin and
+  source stepping. ngspice then starts from a transient operating point, and there the
+  digital stimulus stayed at X through the whole run: CLK at the pin sat at 0.03 V and
+  the bench counted 6 read errors and measured nothing. Source stepping had rescued the
+  same deck before the change, so the margin was thin all along. The read bench now
+  starts with uic, from the supply on and every node at 0 but the two stored cells, and
+  its untimed first cycle powers the registers and the timing block up. Its figures at
+  ss and sf moved by less than 0.1 ps and 0.1 mV.

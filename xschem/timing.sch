@@ -285,12 +285,12 @@ C {lab_pin.sym} 1580 2550 2 0 {name=l209 sig_type=std_logic lab=WLENB}
 C {lab_pin.sym} 1540 2520 0 0 {name=l210 sig_type=std_logic lab=WLENP}
 C {lab_pin.sym} 1580 2490 2 0 {name=l211 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 2520 2 0 {name=l212 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 2520 0 0 {name=MNWL1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 2520 0 0 {name=MNWL1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 2490 2 0 {name=l213 sig_type=std_logic lab=WLENB}
 C {lab_pin.sym} 1800 2520 0 0 {name=l214 sig_type=std_logic lab=WLENP}
 C {lab_pin.sym} 1840 2550 2 0 {name=l215 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 2520 2 0 {name=l216 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MPWL2 l=0.13u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MPWL2 l=0.13u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2730 2 0 {name=l217 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} -20 2700 0 0 {name=l218 sig_type=std_logic lab=WLENB}
 C {lab_pin.sym} 20 2670 2 0 {name=l219 sig_type=std_logic lab=VDD}
