@@ -9,10 +9,11 @@ copies it back in a single cycle. A controller (rtl/esstash_ctrl.sv) keeps check
 validity and age and drives the slice's enables.
 
 The bit cell with its four checkpoint cells, the sense amplifier and the write driver are
-drawn, and every figure below is simulated with their extracted layout (capacitance only)
-and with the other blocks from their schematics and estimated wire loads. Each figure comes
-from one `.ci/run` on a clean clone of commit 6d35c07, which the README's results table
-names row by row.
+drawn, and every transistor figure below is simulated with their extracted layout
+(capacitance only) and with the other blocks from their schematics and estimated wire
+loads. Energy and sense-error probability come from the behavioural model in model/,
+whose parameters are block benches simulated at the same corner. The results table at
+the end names the source and the run of each figure.
 
 Operation
 ---------
@@ -22,10 +23,95 @@ the reads run and, when ALLOC is set, the map as it stands is copied into one ch
 The falling edge captures WE, WA and WD, and the writes run in the low phase. A read
 therefore returns the map left by the previous cycle's writes, and an allocate snapshots
 that same map. A restore cycle copies one checkpoint into all 96 main cells in the high
-phase and carries no read, write or allocate; the slice itself blocks them while
+phase and carries no read, write or allocate. The slice itself blocks them while
 RESTORING is set.
 
-Two rules follow for the rename stage, and the controller relies on both:
+For example, in one cycle port 0 reads entry 15, checkpoint 2 is allocated and port 1
+writes entry 15. RD0 returns the value written in an earlier cycle, checkpoint 2 holds
+that same value, and the new value lands in the low phase. A restore of checkpoint 2
+later brings back the value from before the write.
+
+A RESTORE line follows its registered command while CLK is high, so a restore starts as
+soon as the register has taken the command and ends at the falling edge. An ALLOC line is
+a pulse in the high phase. Each line is split into two half combs, rows 8 to 15 and rows 0
+to 7, each with its own driver on the array's left edge. A restore rewrites the main
+cells through their gate-isolated restore pairs, so the checkpoint cells are never
+disturbed, and a second restore in the next cycle (a younger branch restored, then an
+older one) is correct.
+
+Modes
+-----
+
+MODE selects the sense timing in the cycle that captures it. In fast mode (0) four
+replica cells discharge the replica bitline and sense enable fires early. In robust mode
+(1) two do, so sense enable waits longer and the split at sense enable is about 1.7 times
+as large, for about 0.26 ns more read access at ss. The planned cycle is 6 ns in fast
+mode and 8 ns in robust mode, with a 50 % duty cycle.
+
+Controller
+----------
+
+The controller sits between the rename stage and the slice's enables. Addresses and data
+go straight to the slice. Its read, allocate and restore enables are combinational from
+its registered checkpoint state and the requests of the cycle, so a request made in
+cycle N is captured by the slice at the rising edge that ends cycle N and acts in slice
+cycle N+1, together with RA and MODE. The write enables are registered by the controller
+at that edge and captured with WA and WD, which the rename stage registers, at the
+falling edge of cycle N+1. A group's reads, allocate and writes therefore all fall in one
+slice cycle.
+
+An allocate takes the lowest free checkpoint and returns its tag on alloc_tag in the same
+cycle. The controller keeps the age order of the live checkpoints. A restore frees its
+checkpoint and every younger one, drops the group's reads, writes and allocate, and
+asserts hold. When both write ports name one entry, port 1 (the younger instruction)
+wins and we[0] is dropped. An illegal request is refused on its own and sets error, and
+the legal requests of the same cycle still act. Illegal requests are an allocate while
+full, a release or restore of a free tag, and a release and restore of one tag in the
+same cycle (both are refused). An allocate is judged after a same-cycle restore has
+masked it. full comes from the registered state, so an allocate in the same cycle as a
+release is refused when all four checkpoints are live.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Function
+   * - clk, rst_n
+     - in
+     - Slice clock; asynchronous reset frees every checkpoint
+   * - re_in[5:0], we_in[1:0], wa0, wa1
+     - in
+     - Read and write enables and write addresses of the rename group
+   * - alloc_req
+     - in
+     - The oldest instruction of the group is a branch that needs a checkpoint
+   * - release_req, release_tag[1:0]
+     - in
+     - A branch resolved correctly; free its checkpoint
+   * - restore_req, restore_tag[1:0]
+     - in
+     - A branch mispredicted; restore its checkpoint
+   * - re[5:0], alloc[3:0], restore[3:0]
+     - out
+     - To the slice's RE, ALLOC and RESTORE, combinational; alloc and restore are one-hot
+   * - we[1:0]
+     - out
+     - To the slice's WE, registered
+   * - alloc_tag[1:0], full, hold, error
+     - out
+     - Tag given to the branch; no free checkpoint; the group was squashed by a restore;
+       illegal request
+
+The outputs are not gated by rst_n, so the rename stage must send no requests while
+reset is asserted. The controller is checked by a cocotb testbench against a Python
+reference model, cycle by cycle, and by a reset test in Icarus, and goes through the
+stock OpenROAD flow with sg13g2_stdcell.
+
+Rules for the rename stage
+--------------------------
+
+The controller relies on these rules, and the model's long random patterns follow them:
 
 * A branch that asks for a checkpoint must be the oldest instruction of its rename group.
   The rename stage closes a group ahead of each such branch, so the snapshot holds the
@@ -34,27 +120,10 @@ Two rules follow for the rename stage, and the controller relies on both:
   must have that write renamed in an earlier group than the one that carries its
   alloc_req. Its own mapping then lies in the snapshot, and a restore of its tag, which
   squashes only younger instructions, keeps it.
-
-ALLOC and RESTORE must each be one-hot or zero, and never both set in one cycle. The
-controller builds them that way. Two RESTORE bits at once pull both sides of every main cell
-low, and the map is undefined afterwards. Two ALLOC bits copy the map into both
-checkpoints, which the controller's bookkeeping does not expect.
-
-A RESTORE line follows its registered command while CLK is high, so a restore starts as soon
-as the register has taken the command and ends at the falling edge. An ALLOC line is a pulse
-in the high phase. Each line is split into two half combs, rows 8 to 15 and rows 0 to 7,
-each with its own driver on the array's left edge. A restore rewrites the main cells through their
-gate-isolated restore pairs, so the checkpoint cells are never disturbed, and a second
-restore in the next cycle (a younger branch restored, then an older one) is correct: for a
-moment both lines are partly on, and the second one then holds for the rest of its cycle.
-
-MODE selects the sense timing in the cycle that captures it. In fast mode (0) four replica
-cells discharge the replica bitline and sense enable fires early; in robust mode (1) two
-do, and the split at sense enable is about twice as large.
-
-The controller registers re, alloc and restore at the edge that ends the request cycle,
-and we one edge later with WA and WD, so a group's reads, allocate and writes all fall
-in one slice cycle, two cycles after the request.
+* ALLOC and RESTORE must each be one-hot or zero, and never both set in one cycle. The
+  controller builds them that way. Two RESTORE bits at once pull both sides of every main
+  cell low, and the map is undefined afterwards. Two ALLOC bits copy the map into both
+  checkpoints, which the controller's bookkeeping does not expect.
 
 Pins
 ----
@@ -82,7 +151,8 @@ Pins
    * - RD0 to RD5
      - out
      - 6 each
-     - Read data, held until the port's next read
+     - Read data, held until the port's next read; load is one sg13g2_dfrbpq_1 D pin
+       and 10 fF
    * - WE, WA0, WA1, WD0, WD1
      - in
      - 2, 4 each, 6 each
@@ -96,9 +166,15 @@ Pins
      -
      - 1.08 to 1.32 V
 
+Input window
+------------
+
 Every captured input must be valid from 0.3 ns before its capturing edge until that
-edge, measured at the pins. The input registers carry a short delay ahead of D so that
-hold at the pin, clock insertion included, is negative at every corner.
+edge, measured at the pins, at every corner and also at the ripple's low half (1.01 V).
+The input registers carry a short delay ahead of D so that hold at the pin, clock
+insertion included, is negative at every corner. The controller's flow holds its outputs
+to this window at the slice's pins, with the rename stage's requests arriving 3.0 ns into
+the 6 ns cycle and a 5 % derate at its slow and fast corners.
 
 One crossing of the ranges is not met: slow devices at -20 C with the supply at the
 ripple's low half (1.01 V at the cells). There the 0.3 ns window is too short for the
@@ -106,8 +182,8 @@ falling-edge register, and the read, write and checkpoint benches miss windowed 
 (3, 2 and 42 errors in one run of each). The same slow, cold corner at 1.08 V meets every
 row. The case is listed as open in signoff/pending.
 
-Timing rules
-------------
+Timing
+------
 
 Read access runs from CLK rising at the pin (VDD/2) to RD at VDD/2. Write time runs from
 the capturing falling edge to the written storage node at 90 % of its new level, and
@@ -115,68 +191,36 @@ allocate and restore times from CLK rising to the checkpoint or main node at 90 
 time is only reported when the data is right. The limits are 2.5 ns for a fast read,
 4.0 ns for a robust read, and 2.0 ns for write, allocate and restore, at the worst corner.
 
-The planned cycle is 6 ns in fast mode and 8 ns in robust mode, with a 50 % duty cycle.
+The fast read at ss spends its time as follows (model stages, from the model's block
+benches at ss): input register 0.48 ns, decode and wordline 0.81 ns, bitline development
+to sense enable through the replica 0.36 ns, sense 0.28 ns and output latch and RD driver
+0.11 ns. The decode stage includes WLEN's wait for the slowest address at 1.01 V.
 
-Measured performance
---------------------
+Energy
+------
 
-Worst over the five corners (tt 1.2 V 27 C, ss 1.08 V 105 C, ff 1.32 V -20 C, sf and fs
-1.08 V -20 C), from the run named above. A limit marked project is the design's own
-budget; the specification's row on that figure is weaker or only reported.
+The energy of one fast-mode cycle with all six read ports, both write ports and one
+allocate is the sum of block energies, each the supply charge of a block bench at tt
+times VDD, with the block counts written into the model's equations. Every RD and every
+address and data register is taken to change, so the figure is an upper bound on data
+activity. The controller's share is an estimate from kit flip-flop and gate benches.
+The slice misses its 14 pJ limit; the table in the results gives the figure by block and
+doc/failures.rst the attempts to lower it.
 
-.. list-table::
-   :header-rows: 1
+Sense-error probability
+-----------------------
 
-   * - Figure
-     - Limit
-     - Worst
-     - Where
-   * - Fast read, CLK to RD
-     - 2.5 ns
-     - 2.012 ns
-     - ss
-   * - Robust read, CLK to RD
-     - 4.0 ns
-     - 2.272 ns
-     - ss
-   * - Write
-     - 2.0 ns
-     - 1.808 ns
-     - ss
-   * - Allocate
-     - 2.0 ns
-     - 1.769 ns
-     - ss
-   * - Restore
-     - 2.0 ns
-     - 1.838 ns
-     - ss
-   * - Write, allocate, restore at 1.01 V
-     - 2.0 ns
-     - 1.708, 1.668, 1.787 ns
-     - fs
-   * - Fast-mode split at sense enable, under ripple
-     - 60 mV (project)
-     - 250.3 mV
-     - sf
-   * - Robust-mode split at sense enable, under ripple
-     - 96 mV (project)
-     - 400.0 mV
-     - sf
-   * - Sense amplifier offset, sigma of 40 seeds
-     - 12 mV (project)
-     - 8.56 mV
-     - ss
-   * - Input setup, rising / falling edge, at 1.01 V
-     - 0.3 ns (project)
-     - 0.215 / 0.206 ns
-     - ss
-   * - Pattern of 64 accesses under ripple, errors
-     - 0
-     - 0
-     - every corner
+A read errs when the split at sense enable, less the sense amplifier's nominal offset, is
+smaller than the offset and noise of that read:
 
-The drawn cells measure 12.1 by 11.2 um (bit cell with four checkpoint cells), 29.1 by
-9.3 um (sense amplifier) and 9.9 by 7.9 um (write driver); their pictures are
-layout_rat_bit.png, layout_sense_amp.png and layout_write_driver.png beside this
-datasheet.
+    P = Q((split - \|offset mean\|) / sqrt(offset sigma^2 + noise sigma^2))
+
+The offset sigma (8.16 mV at tt, 8.56 mV at ss) and nominal offset (-1.11 mV) are held
+from the sa_offset bench's 40 fixed-seed runs. The noise is an estimate from ngspice
+``.noise`` of the bitline pair at the moment the precharge lets go, because ngspice has no
+periodic noise analysis. It is about 0.5 mV, small beside the offset. Under the ripple
+the replica trips at a fixed share of the supply, so the model scales the split by the
+supply averaged over the development window, and the worst phase puts the whole window
+in the ripple's low half. At every corner the worst fast-mode probability is far below
+anything a pattern can show, and a million random rename-stage accesses at the worst
+corner give no error.

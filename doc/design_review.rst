@@ -60,8 +60,11 @@ the README's table.
        isolation fault is aimed at read_fast.
      - Fault runs: replica_double (caught by split_sae_fast, the read bench's split at sense
        enable without ripple at 200 mV or more, which the split rows were too slow to carry)
-       and isolation_on (caught by sense_high_line). The isolation fault's effect on the
-       model's read access was run once at tt (it moved by -8 ps, see the failures notes).
+       and isolation_on (caught by sense_high_line). The isolation fault was run once
+       through the model at tt on a patched copy, before the WLEN change: the model's fast
+       read went from 1.252 to 1.244 ns (sense stage 0.176 to 0.166 ns, the transistor
+       read moved alike), because the falling latch node leaves its bitline below the PMOS
+       threshold; its energy went from 25.06 to 33.86 pJ (bitlines 2.75 to 11.06 pJ).
      - yes
    * - DR6
      - The pattern bench's CPU time exceeded the deck limit.

@@ -284,3 +284,41 @@ Read bench's operating point failed at tt
   starts with uic, from the supply on and every node at 0 but the two stored cells, and
   its untimed first cycle powers the registers and the timing block up. Its figures at
   ss and sf moved by less than 0.1 ps and 0.1 mV.
+
+Cycle energy over its limit
+  The model's first run gave 25.06 pJ at tt for one fast cycle with every port and one
+  allocate, against 14 pJ (the plan's estimate was 9.2 pJ). Reading the block benches'
+  waveforms at tt showed three causes that a sizing change could reach, and each was
+  tried on a copy of the design (model at tt, read bench at ss and tt):
+
+  1. The sense amplifier's RD pull-up fought MONZ on every falling RD (122 fC, 147 fJ a
+     read, peaking at 644 uA), because it stayed on until HOLDB rose. A series PMOS
+     gated by ZERO (MOPZ, 2.4 um, with MOP at 2.4 um) now opens the pull-up first, in
+     the schematic and the layout alike (DRC and LVS clean, offset sigma 8.55 mV at ss).
+     The sense amplifiers went from 5.89 to 3.32 pJ and the model from 25.06 to
+     22.56 pJ; RD rises 33 ps later and the fast read at ss is 2.073 ns. Kept.
+  2. Smaller clock devices in the 61 input registers (local clock inverters 0.6/0.3 um,
+     slave gate 0.6 um) took the registers and clock from 5.25 to 4.75 pJ (24.57 pJ in
+     all) and kept the in_reg rows at ss and tt, but setup at ss grew from 0.187 to
+     0.200 ns, in the window that already fails at ss, -20 C and 1.01 V. Not kept.
+  3. A stronger DONE path in the timing block ended WLEN 0.10 ns sooner after sense
+     enable and kept every read row. It saves 0.34 pJ of bitline energy once the
+     model's column bench ends WLEN as late as the timing block does. Not kept, for so
+     small a gain in a change to the timing block.
+
+  The same reading found the model's column bench ending WLEN at sense enable, 0.22 ns
+  before the timing block does at tt; it now follows the timing block, which adds
+  0.84 pJ of bitline energy. Two smaller biases remain, both pessimistic: a changing
+  register is counted with Q rising (92 fJ against 50 fJ falling, about 0.95 pJ in all),
+  and the write enable's AND gate once a bit instead of once a port (about 0.2 pJ).
+  With attempt 1 the model gives 23.49 pJ at tt (`signoff sim` of the model bench at
+  tt): read bitlines 3.59, sense amplifiers 3.32, RD loads 0.33, read decoders 2.18,
+  writes 3.40, allocate 1.85, registers and clock 5.25, timing 2.92 and controller
+  0.65 pJ. Resizing cannot close the remaining 9.5 pJ, because nearly every block costs
+  two to six times its planned share. The limit would take block redesigns, several of
+  them in drawn cells: a wordline ended by the replica itself with about 0.2 V of
+  bitline swing (about 2.5 pJ), registers near 40 fJ a change without their hold chain
+  (about 2 pJ), sense amplifiers near 50 fJ a read (about 1.5 pJ), a write that neither
+  recharges a full-swing bitline nor fights the flipping cell (about 1.5 pJ) and
+  decoders that do not switch their predecode lines on every port (about 1 pJ). Even
+  then 14 pJ is marginal. The row stays unmet, listed in signoff/pending.

@@ -74,8 +74,8 @@ set devices {
     16 MHN3A  1.8 0.13   MHP3  0.5 0.13
     17 MHN4   0.3 0.13   MHP4  0.5 0.13
     18 MHN3B  1.8 0.13   -     0   0
-    19 MON    0.8 0.13   MOP1  1.5 0.13
-    20 MONZ1  1.5 0.13   MOP2  1.5 0.13
+    19 MON    0.8 0.13   MOP   2.4 0.13
+    20 MONZ1  1.5 0.13   MOPZ  2.4 0.13
     21 MONZ2  1.5 0.13   -     0   0
 }
 foreach {index nname nw nl pname pw pl} $devices {
@@ -122,12 +122,12 @@ proc to_vdd {index side} {
 foreach {index side} {1 r 2 l 3 l 4 l 6 l 6 r 11 l 11 r 13 r 14 l 15 r 16 l 17 r 18 l 19 r 20 l 21 r} {
     to_vss $index $side
 }
-foreach {index side} {1 r 2 l 3 l 4 l 6 l 6 r 7 l 8 r 9 l 10 r 11 l 11 r 13 r 14 l 16 l 19 r 20 l} {
+foreach {index side} {1 r 2 l 3 l 4 l 6 l 6 r 7 l 8 r 9 l 10 r 11 l 11 r 13 r 14 l 16 l 20 r} {
     to_vdd $index $side
 }
 
 # facing strips of neighbouring columns joined on Metal1: GX and GP in column 0, HOLD and
-# HX1 in column 14, HOLDB and HX2 in column 16
+# HX1 in column 14, HOLDB and HX2 in column 16, OPX between MOP and MOPZ
 proc bridge {left row} {
     global nmos_bottom pmos_top nlength plength
     set right [expr {$left + 1}]
@@ -145,6 +145,7 @@ foreach left {0 14 16} {
     bridge $left n
     bridge $left p
 }
+bridge 19 p
 
 # gates: poly from the finger into the channel, contact pad on the net's line
 proc pad {x y} {
@@ -177,13 +178,13 @@ proc contact {index y} {
 
 # shared gates, then the split columns, NMOS alone and PMOS alone
 foreach {index name} {0 0 2 1 4 sa 7 sab 8 sa 9 sa 10 sab 13 sab 14 1 15 sa
-                      16 0 17 en1 19 sa} {
+                      16 0 17 en1 19 sa 20 1} {
     set y [line $name]
     npoly $index $y
     ppoly $index $y
     contact $index $y
 }
-foreach {index nname pname} {3 0 en2 20 1 sa} {
+foreach {index nname pname} {3 0 en2} {
     npoly $index [line $nname]
     contact $index [line $nname]
     ppoly $index [line $pname]
@@ -302,7 +303,7 @@ nup 16 r sa
 pdown 17 r sa
 nup 18 r sa
 both 19 l en2
-both 20 r en2
+nup 20 r en2
 nup 21 l en2
 
 # the three EN lines joined in the dummy columns

@@ -151,12 +151,12 @@ C {lab_pin.sym} 2020 130 0 0 {name=l101 lab=HX2}
 C {lab_pin.sym} 1980 160 0 0 {name=l102 lab=HOLD}
 C {lab_pin.sym} 2020 190 0 0 {name=l103 lab=HOLDB}
 C {lab_pin.sym} 2020 160 0 0 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 320 0 0 {name=MOP l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 290 0 0 {name=l105 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 320 0 0 {name=MOP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 290 0 0 {name=l105 lab=OPX}
 C {lab_pin.sym} 1980 320 0 0 {name=l106 lab=HOLDB}
 C {lab_pin.sym} 2020 350 0 0 {name=l107 lab=RD}
 C {lab_pin.sym} 2020 320 0 0 {name=l108 lab=VDD}
-T {RD driver for a flip-flop D pin and 10 fF} 2060 300 0 0 0.2 0.2 {}
+T {RD pull-up for a flip-flop D pin and 10 fF, in series with MOPZ} 2060 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 480 0 0 {name=MON l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 450 0 0 {name=l109 lab=RD}
 C {lab_pin.sym} 1980 480 0 0 {name=l110 lab=HOLDB}
@@ -167,4 +167,10 @@ C {lab_pin.sym} 2020 610 0 0 {name=l113 lab=RD}
 C {lab_pin.sym} 1980 640 0 0 {name=l114 lab=ZERO}
 C {lab_pin.sym} 2020 670 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 2020 640 0 0 {name=l116 lab=VSS}
-T {pulls RD low straight from ZERO, a stage ahead of HOLDB, and overrides MOP until HOLDB rises} 2060 620 0 0 0.2 0.2 {}
+T {pulls RD low straight from ZERO, a stage ahead of HOLDB, while MOPZ cuts the pull-up} 2060 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 320 0 0 {name=MOPZ l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 290 0 0 {name=l117 lab=VDD}
+C {lab_pin.sym} 2480 320 0 0 {name=l118 lab=ZERO}
+C {lab_pin.sym} 2520 350 0 0 {name=l119 lab=OPX}
+C {lab_pin.sym} 2520 320 0 0 {name=l120 lab=VDD}
+T {ZERO opens the pull-up before MONZ pulls RD down, so RD falls without a fight} 2560 300 0 0 0.2 0.2 {}

@@ -32,10 +32,12 @@ Vspchb s_pchb 0 PWL(0 0 3.3n 0 3.35n {vdd} 4.25n {vdd} 4.3n 0 9.3n 0 9.35n {vdd}
 + 10.3n 0 15.3n 0 15.35n {vdd} 16.25n {vdd} 16.3n 0 21.3n 0 21.35n {vdd} 22.5n {vdd} 22.55n 0
 + 27.3n 0 27.35n {vdd} 28.5n {vdd} 28.55n 0 33.3n 0 33.35n {vdd} 34.25n {vdd} 34.3n 0 39.3n 0
 + 39.35n {vdd} 40.25n {vdd} 40.3n 0 45.3n 0 45.35n {vdd} 46.25n {vdd} 46.3n 0)
-Vswlen s_wlen 0 PWL(0 0 3.6n 0 3.65n {vdd} 3.95n {vdd} 4n 0 9.6n 0 9.65n {vdd} 9.95n {vdd} 10n
-+ 0 15.6n 0 15.65n {vdd} 15.95n {vdd} 16n 0 21.6n 0 21.65n {vdd} 22.2n {vdd} 22.25n 0 27.6n 0
-+ 27.65n {vdd} 28.2n {vdd} 28.25n 0 33.6n 0 33.65n {vdd} 33.95n {vdd} 34n 0 39.6n 0 39.65n
-+ {vdd} 39.95n {vdd} 40n 0 45.6n 0 45.65n {vdd} 45.95n {vdd} 46n 0)
+* In the early-SAE cycles WLEN falls 0.22 ns after SAE, as the timing block's does at tt, so
+* the bitlines go on discharging after sense enable as they do in the slice.
+Vswlen s_wlen 0 PWL(0 0 3.6n 0 3.65n {vdd} 4.17n {vdd} 4.22n 0 9.6n 0 9.65n {vdd} 10.17n {vdd} 10.22n
++ 0 15.6n 0 15.65n {vdd} 16.17n {vdd} 16.22n 0 21.6n 0 21.65n {vdd} 22.2n {vdd} 22.25n 0 27.6n 0
++ 27.65n {vdd} 28.2n {vdd} 28.25n 0 33.6n 0 33.65n {vdd} 34.17n {vdd} 34.22n 0 39.6n 0 39.65n
++ {vdd} 40.17n {vdd} 40.22n 0 45.6n 0 45.65n {vdd} 46.17n {vdd} 46.22n 0)
 Vssae s_sae 0 PWL(0 0 3.9n 0 3.95n {vdd} 6n {vdd} 6.05n 0 9.9n 0 9.95n {vdd} 12n {vdd} 12.05n 0
 + 15.9n 0 15.95n {vdd} 18n {vdd} 18.05n 0 22.15n 0 22.2n {vdd} 24n {vdd} 24.05n 0 28.15n 0
 + 28.2n {vdd} 30n {vdd} 30.05n 0 33.9n 0 33.95n {vdd} 36n {vdd} 36.05n 0 39.9n 0 39.95n {vdd}
