@@ -179,8 +179,8 @@ the 6 ns cycle and a 5 % derate at its slow and fast corners.
 One crossing of the ranges is not met: slow devices at -20 C with the supply at the
 ripple's low half (1.01 V at the cells). There the 0.3 ns window is too short for the
 falling-edge register, and the read, write and checkpoint benches miss windowed inputs
-(3, 2 and 42 errors in one run of each). The same slow, cold corner at 1.08 V meets every
-row. The case is listed as open in signoff/pending.
+(3, 0 and 28 errors in one run of each on the design measured here). The same slow, cold
+corner at 1.08 V meets every row. The case is listed as open in signoff/pending.
 
 Timing
 ------
@@ -192,9 +192,14 @@ time is only reported when the data is right. The limits are 2.5 ns for a fast r
 4.0 ns for a robust read, and 2.0 ns for write, allocate and restore, at the worst corner.
 
 The fast read at ss spends its time as follows (model stages, from the model's block
-benches at ss): input register 0.48 ns, decode and wordline 0.81 ns, bitline development
-to sense enable through the replica 0.36 ns, sense 0.28 ns and output latch and RD driver
-0.11 ns. The decode stage includes WLEN's wait for the slowest address at 1.01 V.
+benches at ss): input register 0.48 ns, decode and wordline 0.79 ns, bitline development
+to sense enable through the replica 0.39 ns, sense 0.28 ns and output latch and RD driver
+0.14 ns, 2.08 ns in all against 2.07 ns on the transistors. The decode stage includes
+WLEN's wait for the slowest address at 1.01 V.
+
+.. image:: read_access.png
+
+The bars are the read bench on transistors and the marks the model, at each corner.
 
 Energy
 ------
@@ -204,8 +209,38 @@ allocate is the sum of block energies, each the supply charge of a block bench a
 times VDD, with the block counts written into the model's equations. Every RD and every
 address and data register is taken to change, so the figure is an upper bound on data
 activity. The controller's share is an estimate from kit flip-flop and gate benches.
-The slice misses its 14 pJ limit; the table in the results gives the figure by block and
-doc/failures.rst the attempts to lower it.
+The slice misses its 14 pJ limit. Three attempts to lower it and the analysis of what it
+would take are in the failures notes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (tt, one fast cycle)
+     - Energy
+   * - Input registers and clock (61 registers)
+     - 5.25 pJ
+   * - Read bitlines and precharge (36 columns)
+     - 3.59 pJ
+   * - Writes (12 drivers and cells, 2 decoders)
+     - 3.40 pJ
+   * - Sense amplifiers and output latches (36)
+     - 3.32 pJ
+   * - Timing, replica, SAE and PCHB drivers
+     - 2.92 pJ
+   * - Read decoders and wordlines (6)
+     - 2.18 pJ
+   * - Allocate lines and 96 checkpoint flips
+     - 1.85 pJ
+   * - Controller (estimate)
+     - 0.65 pJ
+   * - RD loads (36)
+     - 0.33 pJ
+   * - Total
+     - 23.49 pJ
+
+With half of the RDs and registers changing (random data) the model gives 21.19 pJ.
+
+.. image:: energy.png
 
 Sense-error probability
 -----------------------
@@ -221,6 +256,144 @@ from the sa_offset bench's 40 fixed-seed runs. The noise is an estimate from ngs
 periodic noise analysis. It is about 0.5 mV, small beside the offset. Under the ripple
 the replica trips at a fixed share of the supply, so the model scales the split by the
 supply averaged over the development window, and the worst phase puts the whole window
-in the ripple's low half. At every corner the worst fast-mode probability is far below
-anything a pattern can show, and a million random rename-stage accesses at the worst
-corner give no error.
+in the ripple's low half. The smallest fast-mode split at the worst phase is 204 mV (sf),
+which puts the error probability near 10^-124, far below anything a pattern can show. A
+million random rename-stage accesses at each corner, with the corner's probability, give
+no error, which bounds the error rate at 3.0e-6 (95 %, one-sided).
+
+.. image:: split_phase.png
+
+The swept split on transistors, in both modes and with both ripple edges placed across
+the development window, at the corner where it is smallest.
+
+.. image:: error_probability.png
+
+Results
+-------
+
+All figures come from one `.ci/run` on a clean clone of commit 2d2af5a (53 minutes on
+8 cores). Worst is over the five corners (tt 1.2 V 27 C, ss 1.08 V 105 C, ff 1.32 V
+-20 C, sf and fs 1.08 V -20 C) unless a condition is named. Source says whether a figure
+comes from the model, from a schematic bench or from a bench whose drawn cells are
+extracted (the bit cell, sense amplifier and write driver are extracted in every slice
+bench, the other blocks are schematics). A limit marked project is the design's own
+budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Fast read, CLK to RD
+     - 2.5 ns (stretch 1.8 ns)
+     - 2.073 ns
+     - ss
+     - extracted, read bench
+   * - Robust read, CLK to RD
+     - 4.0 ns
+     - 2.336 ns
+     - ss
+     - extracted, read bench
+   * - Write
+     - 2.0 ns
+     - 1.808 ns
+     - ss
+     - extracted, write bench
+   * - Allocate
+     - 2.0 ns
+     - 1.768 ns
+     - ss
+     - extracted, checkpoint bench
+   * - Restore
+     - 2.0 ns
+     - 1.837 ns
+     - ss
+     - extracted, checkpoint bench
+   * - Write, allocate, restore at 1.01 V
+     - 2.0 ns (project)
+     - 1.708, 1.667, 1.787 ns
+     - fs
+     - extracted, write and checkpoint benches
+   * - Pattern of 64 accesses under ripple, errors
+     - 0
+     - 0
+     - every corner
+     - extracted, pattern bench with the controller's RTL
+   * - Fast-mode split at sense enable, under ripple
+     - 60 mV (project)
+     - 204.9 mV
+     - fs
+     - extracted, split bench
+   * - Robust-mode split at sense enable, under ripple
+     - 96 mV (project)
+     - 359.4 mV
+     - sf
+     - extracted, split bench
+   * - Fast-mode split, mean less 3 sigma of 20 seeds
+     - 60 mV (project)
+     - 188.9 mV
+     - ss
+     - extracted, split_phase bench
+   * - Split margin, fast and robust, in offset sigmas
+     - 5 and 8
+     - 25.1 and 44.0
+     -
+     - extracted, split and sa_offset benches
+   * - Sense amplifier offset, sigma of 40 seeds
+     - 12 mV (project)
+     - 8.55 mV
+     - ss
+     - extracted, sa_offset bench
+   * - Input setup, rising / falling edge, at 1.01 V
+     - 0.3 ns (project)
+     - 0.215 / 0.206 ns
+     - ss
+     - schematic, in_reg bench
+   * - Input hold, rising / falling edge
+     - 0 ns (project)
+     - -0.077 / -0.068 ns
+     - ff
+     - schematic, in_reg bench
+   * - Energy of one fast cycle
+     - 14 pJ
+     - 23.49 pJ (unmet)
+     - tt
+     - model, from block benches with the drawn cells extracted
+   * - Model read access against transistors
+     - 10 %
+     - 1.82 %
+     - ff
+     - model and extracted read bench
+   * - Sense-error probability, fast mode, worst ripple phase
+     -
+     - 10^-124
+     - sf
+     - model, noise from .noise (estimate)
+   * - Long random patterns, errors in 10^6 accesses
+     -
+     - 0 (bound 3.0e-6)
+     - every corner
+     - model
+   * - Controller testbench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -
+     - RTL in Icarus
+   * - Controller route violations, setup slack (slow), hold slack (fast)
+     - 0, 0 ns, 0 ns
+     - 0, 0.687 ns, 0.143 ns
+     -
+     - OpenROAD flow, sg13g2_stdcell, 5 % derate
+   * - Controller core area
+     -
+     - 8,361 um2 (2,954 um2 of placed cells, 35 % used)
+     -
+     - OpenROAD flow
+
+The drawn cells measure 12.1 by 11.2 um (bit cell with four checkpoint cells), 29.1 by
+9.3 um (sense amplifier) and 9.9 by 7.9 um (write driver); their pictures are
+layout_rat_bit.png, layout_sense_amp.png and layout_write_driver.png beside this
+datasheet. The plots in this datasheet were drawn by doc/plots.py from the same run.

@@ -61,10 +61,12 @@ the README's table.
      - Fault runs: replica_double (caught by split_sae_fast, the read bench's split at sense
        enable without ripple at 200 mV or more, which the split rows were too slow to carry)
        and isolation_on (caught by sense_high_line). The isolation fault was run once
-       through the model at tt on a patched copy, before the WLEN change: the model's fast
-       read went from 1.252 to 1.244 ns (sense stage 0.176 to 0.166 ns, the transistor
-       read moved alike), because the falling latch node leaves its bitline below the PMOS
-       threshold; its energy went from 25.06 to 33.86 pJ (bitlines 2.75 to 11.06 pJ).
+       through the model at tt on a patched copy of commit 2d2af5a (`signoff sim` of the
+       model bench): the model's fast read went from 1.283 to 1.278 ns and its sense stage
+       from 0.171 to 0.162 ns (the transistor read from 1.271 to 1.264 ns), because the
+       falling latch node leaves its bitline below the PMOS threshold, so the fault moves
+       the read access by only 4 ps; the model's energy went from 23.49 to 32.02 pJ
+       (bitlines 3.59 to 11.61 pJ).
      - yes
    * - DR6
      - The pattern bench's CPU time exceeded the deck limit.

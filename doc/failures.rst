@@ -224,7 +224,14 @@ Crossed corners
   driver's bench on its extraction. Every row met at those four conditions. The same runs
   also ran the 1.01 V rows' condition, and at ss, -20 C and 1.01 V the windowed inputs
   are missed (read 3 errors, checkpoint 42, write 2, and one window error in the
-  falling-edge register). That case is listed as open.
+  falling-edge register). That case is listed as open. Run again with `signoff sim` at
+  ss with --at vdd=1.01 and --at temp=-20, read, write and checkpoint on commit 2d2af5a
+  gave read 3 errors, checkpoint 28 and write 0, and in_reg on commit 7817792 (the same
+  register and bench) still misses the falling-edge window once, although its setup
+  search there gives 0.207 ns and its hold -0.112 ns. The setup and hold searches each
+  hold the other side of the data long, so a 0.3 ns pulse that the register's delay
+  ahead of D narrows at slow, cold, low-supply conditions is the likely cause; it was
+  not examined further.
 
 Replica fault no longer caught after the wordline change
   The split row at sense enable was first set at 150 mV, when the doubled replica gave
@@ -273,7 +280,8 @@ Read and split benches loaded WLEN with two decoders of six
   (MNWL1 from 3 to 6 um, MPWL2 from 24 to 40 um). With the full load the split is
   217.3 mV at sf and the fast read 2.041 ns at ss (`signoff sim` of the read bench at
   every corner, extracted cells); the split under ripple at sf fell from 250.3 to
-  207.9 mV (`signoff sim` of the split bench at sf).
+  207.9 mV (`signoff sim` of the split bench at sf). The doubled replica of the planted
+  fault still fails the 200 mV row, at 133.9 mV at fs (CI run on commit 2d2af5a).
 
 Read bench's operating point failed at tt
   After the WLEN driver change the read deck's operating point at tt failed gmin and
@@ -310,7 +318,9 @@ Cycle energy over its limit
   before the timing block does at tt; it now follows the timing block, which adds
   0.84 pJ of bitline energy. Two smaller biases remain, both pessimistic: a changing
   register is counted with Q rising (92 fJ against 50 fJ falling, about 0.95 pJ in all),
-  and the write enable's AND gate once a bit instead of once a port (about 0.2 pJ).
+  and the write enable's AND gate once a bit instead of once a port (about 0.2 pJ). The
+  controller's share assumes 20 flip-flops and 60 gates, while the flow's synthesis
+  gives 18 flip-flops and 166 gates, about 0.15 pJ more; it was left as it is.
   With attempt 1 the model gives 23.49 pJ at tt (`signoff sim` of the model bench at
   tt): read bitlines 3.59, sense amplifiers 3.32, RD loads 0.33, read decoders 2.18,
   writes 3.40, allocate 1.85, registers and clock 5.25, timing 2.92 and controller

@@ -41,7 +41,7 @@ datasheet in doc/ describes operation, pins and timing rules.
 | Drawn cell | Width by height | Layout |
 | --- | --- | --- |
 | rat_bit (72 MOS) | 12.1 by 11.2 um | doc/layout_rat_bit.png |
-| sense_amp (29 MOS and dummies) | 29.1 by 9.3 um | doc/layout_sense_amp.png |
+| sense_amp (30 MOS and dummies) | 29.1 by 9.3 um | doc/layout_sense_amp.png |
 | write_driver (16 MOS) | 9.9 by 7.9 um | doc/layout_write_driver.png |
 
 ## Building and testing
@@ -53,6 +53,13 @@ klayout module); `make sim` runs the 64-access pattern at the typical corner; `m
 runs the pytest suite and `signoff run` on each configuration in signoff/. `.ci/run` does
 all of this from a clean clone and prints signoff/pending.
 
+The controller and the model have targets of their own. `make controller` runs the
+controller's cocotb testbench and reset test in Icarus, `make flow` takes the controller
+through the stock OpenROAD flow into build/flow/, `make model` characterises the model at
+tt (block benches and one transistor read), and `make patterns` then runs a million
+random rename-stage accesses through it. `python3 doc/plots.py SPEC --label RUN` draws the
+datasheet's plots from a signoff run's spec folder (it needs matplotlib).
+
 The project needs `signoff`, the sign-off tool installed on the machine. It runs the
 benches at every corner with the kit's models and holds each figure to the
 specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed
@@ -61,39 +68,48 @@ CI prints.
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit 6d35c07, which ran
+All figures come from one `.ci/run` on a clean clone of commit 2d2af5a, which ran
 `signoff run` on signoff/esstash.toml and then on signoff/esstash_drawn.toml. In both,
 the bit cell, the sense amplifier and the write driver are simulated from their drawn
 and extracted layout (capacitance only); every other block is simulated from its
-schematic with estimated wire loads. Worst is the worst value over the corners (tt 1.2 V
-27 C, ss 1.08 V 105 C, ff 1.32 V -20 C, sf and fs 1.08 V -20 C), or over the conditions
-named, and each row's bench is named beside it. The slice's verdict was SIGNOFF OPEN,
-with only the rows that are not built yet in signoff/pending; the drawn cells' verdict
-was SIGNOFF PASS.
+schematic with estimated wire loads. Energy and the model's read access come from the
+model (block benches at the corner), and the controller's figures from its RTL and its
+OpenROAD flow. Worst is the worst value over the corners (tt 1.2 V 27 C, ss 1.08 V 105 C,
+ff 1.32 V -20 C, sf and fs 1.08 V -20 C), or over the conditions named, and each row's
+bench is named beside it. The slice's verdict was SIGNOFF OPEN, with only the energy row
+unmet and listed in signoff/pending; the drawn cells' verdict was SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Bench | Status |
 | --- | --- | --- | --- | --- | --- |
-| read_fast (CLK to RD, fast mode) | at most 2.5 ns | 2.012 ns | ss | read | met |
-| read_fast_stretch | at most 1.8 ns | 2.012 ns | ss | read | missed (stretch, gates nothing; the wordline enable waits for the address, see doc/failures.rst) |
-| read_robust | at most 4.0 ns | 2.272 ns | ss | read | met |
+| read_fast (CLK to RD, fast mode) | at most 2.5 ns | 2.073 ns | ss | read | met |
+| read_fast_stretch | at most 1.8 ns | 2.073 ns | ss | read | missed (stretch, gates nothing) |
+| read_robust | at most 4.0 ns | 2.336 ns | ss | read | met |
 | write (CLK falling to cell at 90 %) | at most 2.0 ns | 1.808 ns | ss | write | met |
-| allocate | at most 2.0 ns | 1.769 ns | ss | checkpoint | met |
-| restore | at most 2.0 ns | 1.838 ns | ss | checkpoint | met |
+| allocate | at most 2.0 ns | 1.768 ns | ss | checkpoint | met |
+| restore | at most 2.0 ns | 1.837 ns | ss | checkpoint | met |
 | function_tt (pattern errors) | 0 | 0 | tt | pattern | met |
 | function (pattern errors) | 0 | 0 | every corner | pattern | met |
-| split_fast | at least 0 mV | 250.3 mV | sf | split | met |
-| split_robust | at least 0 mV | 400.0 mV | sf | split | met |
-| split_fast_budget (project) | at least 60 mV | 250.3 mV | sf | split | met |
-| split_robust_budget (project) | at least 96 mV | 400.0 mV | sf | split | met |
-| split_fast_mismatch (project, 3 sigma of 20 samples) | at least 60 mV | 238.3 mV | ss, edge at 4.5 ns | split_phase | met |
-| split_sae_fast (project, no ripple) | at least 200 mV | 258.2 mV | sf | read | met |
-| split_sae_fast_low_supply (project, no ripple) | at least 150 mV | 240.3 mV | sf, 1.01 V | read | met |
-| sense_high_line (project) | at least 98 % | 99.22 % | ss | read | met |
+| split_fast | at least 0 mV | 204.9 mV | fs | split | met |
+| split_robust | at least 0 mV | 359.4 mV | sf | split | met |
 | sa_offset (sigma of 40 seeds) | reported | 8.16 mV | tt | sa_offset | measured |
-| sa_offset_sigma (project, 40 seeds a corner) | at most 12 mV | 8.56 mV | ss | sa_offset | met |
+| goal split_fast_sigmas | at least 5 | 25.1 | | split, sa_offset | met |
+| goal split_robust_sigmas | at least 8 | 44.0 | | split, sa_offset | met |
+| energy (model, one fast cycle, every port, one allocate) | at most 14 pJ | 23.49 pJ | tt | model | unmet, pending after three recorded attempts |
+| model_read (model against transistors) | at most 10 % | 1.82 % | ff | model | met |
+| controller_bench (cocotb failures) | 0 | 0 | | controller | met |
+| controller_reset (unknown outputs after reset) | 0 | 0 | | controller | met |
+| flow_violations (detailed route) | 0 | 0 | | flow | met |
+| flow_setup (slow corner, 5 % derate) | at least 0 ns | 0.687 ns | | flow | met |
+| flow_hold (fast corner, 5 % derate) | at least 0 ns | 0.143 ns | | flow | met |
+| flow_area (controller core) | reported | 8,361 um2 | | flow | measured |
+| split_fast_budget (project) | at least 60 mV | 204.9 mV | fs | split | met |
+| split_robust_budget (project) | at least 96 mV | 359.4 mV | sf | split | met |
+| split_fast_mismatch (project, 3 sigma of 20 samples) | at least 60 mV | 188.9 mV | ss, edge at 4.5 ns | split_phase | met |
+| split_sae_fast (project, no ripple) | at least 200 mV | 217.3 mV | sf | read | met |
+| split_sae_fast_low_supply (project, no ripple) | at least 150 mV | 190.1 mV | fs, 1.01 V | read | met |
+| sense_high_line (project) | at least 98 % | 99.67 % | ff | read | met |
+| sa_offset_sigma (project, 40 seeds a corner) | at most 12 mV | 8.55 mV | ss | sa_offset | met |
 | sa_offset_nominal (project, no mismatch) | -3 to 3 mV | -1.11 mV | fs | sa_offset | met |
-| goal split_fast_sigmas | at least 5 | 30.7 | | split, sa_offset | met |
-| goal split_robust_sigmas | at least 8 | 49.0 | | split, sa_offset | met |
 | in_reg_setup, rising / falling (project) | at most 0.3 ns | 0.187 / 0.177 ns | ss | in_reg | met |
 | in_reg_hold, rising / falling (project) | at most 0 ns | -0.077 / -0.068 ns | ff | in_reg | met |
 | in_reg_window, rising / falling (project) | 0 errors | 0 | every corner | in_reg | met |
@@ -101,16 +117,13 @@ was SIGNOFF PASS.
 | in_reg_hold at 1.01 V, rising / falling (project) | at most 0 ns | -0.111 / -0.101 ns | sf, 1.01 V | in_reg | met |
 | in_reg_window at 1.01 V, rising / falling (project) | 0 errors | 0 | ss, sf, fs at 1.01 V | in_reg | met |
 | write_low_supply (project) | at most 2.0 ns | 1.708 ns | fs, 1.01 V | write | met |
-| allocate_low_supply (project) | at most 2.0 ns | 1.668 ns | fs, 1.01 V | checkpoint | met |
+| allocate_low_supply (project) | at most 2.0 ns | 1.667 ns | fs, 1.01 V | checkpoint | met |
 | restore_low_supply (project) | at most 2.0 ns | 1.787 ns | fs, 1.01 V | checkpoint | met |
 | read, write, checkpoint errors at 1.01 V (project) | 0 | 0, 0, 0 | ss, sf, fs at 1.01 V | read, write, checkpoint | met |
 | bit cell write margin, mean / sigma (project) | at least 4.5 sigma | 343 mV / 16.9 mV, 20.3 sigma | sf, 1.01 V | bitcell | met |
 | bit cell allocate flip margin (project) | at least 4.5 sigma | 321 mV / 23.0 mV, 13.9 sigma | sf, 1.01 V | bitcell | met |
 | bit cell allocate retention margin (project) | at least 4.5 sigma | 250 mV / 8.1 mV, 30.9 sigma | fs, 1.01 V | bitcell | met |
 | bit cell restore margin (project) | at least 4.5 sigma | 361 mV / 9.2 mV, 39.1 sigma | fs, 1.01 V | bitcell | met |
-| energy, model_read | | | | model | not built yet |
-| controller_bench, controller_reset | | | | cocotb | not built yet |
-| flow_violations, flow_setup, flow_hold, flow_area | | | | flow | not built yet |
 
 The bit cell margins are taken per sample from DC fights with the loops opened, with
 30 fixed seeds a corner; a goal divides the smallest mean by the largest sigma.
@@ -119,30 +132,36 @@ The drawn cells' configuration, in the same run:
 
 | Cell or row | Limit | Worst | Where | Status |
 | --- | --- | --- | --- | --- |
-| DRC, LVS, extraction of rat_bit, sense_amp, write_driver | no violation, match | clean; 72, 29 and 16 devices match | | met |
+| DRC, LVS, extraction of rat_bit, sense_amp, write_driver | no violation, match | clean, all three match | | met |
 | bitcell_worst_margin (every sample of 30) | at least 0.1 V | 0.239 V | fs, 1.01 V, sample 14 | met |
 | sense_amp_offset_sigma (40 seeds) | at most 12 mV | 8.16 mV | tt | met |
 | write_driver_discharge (16-cell write bitline, 62 fF) | at most 0.4 ns | 0.350 ns | ss | met |
 
 The planted faults were all caught in that run: replica_double (the fast replica with
-eight cells) gives a split at sense enable of 179.3 mV at sf, under the 200 mV row at sf and ss;
-isolation_on (the sense amplifier's isolation held on) leaves the high bitline
-at 96.4 % of VDD at ff, under the 98 % row at all five; crossed_checkpoint (a checkpoint
-latch drawn with its nodes crossed) fails LVS of rat_bit.
+eight cells) gives a split at sense enable of 133.9 mV at fs, under the 200 mV row at
+four corners; isolation_on (the sense amplifier's isolation held on) leaves the high
+bitline at 96.4 % of VDD at ff, under the 98 % row at all five; free_slot_picker (the
+controller's picker blind to checkpoint 3) gives 10,011 failures in the cocotb
+testbench; crossed_checkpoint (a checkpoint latch drawn with its nodes crossed) fails LVS
+of rat_bit. The isolation fault moves the model's read access by only 4 ps at tt (see
+doc/design_review.rst, DR5).
 
-One crossing of the ranges outside the locked corners fails and is listed in
-signoff/pending: slow devices at -20 C and 1.01 V (see doc/failures.rst, crossed corners).
+Two items stay in signoff/pending: the energy row, which three recorded attempts and the
+analysis in doc/failures.rst show out of reach by resizing, and one crossing of the
+ranges outside the locked corners, slow devices at -20 C and 1.01 V (see doc/failures.rst,
+crossed corners).
 
 ### CPU time of the long benches
 
 | Bench | CPU time | Run |
 | --- | --- | --- |
-| pattern | tt 1,645 s, ss 1,462 s, ff 1,677 s, sf 1,585 s, fs 1,567 s | the `.ci/run` above, each ngspice process's CPU time read every 20 s (so up to 20 s low) |
-| split | tt 780 s, ss 1,175 s, ff 567 s, sf 929 s, fs 899 s | the same run and reading |
-| read | about 160 s a corner | the same run and reading |
+| pattern | tt 1,593 s, ss 1,450 s, ff 1,676 s, sf 1,533 s, fs 1,537 s | the `.ci/run` above, each ngspice process's CPU time read every 20 s (so up to 20 s low) |
+| split | tt 880 s, ss 1,292 s, ff 620 s, sf 1,231 s, fs 1,095 s | the same run and reading |
+| read | about 120 to 150 s a corner | the same run and reading |
+| model | 268 to 303 s a corner, its transistor read included | the model's own count of its CPU time and its ngspice runs' |
 
 The pattern and split decks use KLU (`.option klu`), after their figures were compared
-with and without it. The whole `.ci/run` above took 2,614 s (44 minutes) on 8 cores.
+with and without it. The whole `.ci/run` above took 3,171 s (53 minutes) on 8 cores.
 
 ## Layout of the repository
 
@@ -151,8 +170,10 @@ with and without it. The whole `.ci/run` above took 2,614 s (44 minutes) on 8 co
 | xschem/ | Leaf schematics: rat_bit, precharge, sense_amp, write_driver, in_reg, row_decoder, ckpt_driver, timing |
 | layout/ | Magic scripts of the three drawn cells, and the script that draws their pictures |
 | spice/ | The slice |
-| rtl/ | Controller and the pattern bench's digital side |
+| rtl/ | Controller, the pattern bench's digital side, and in rtl/tb/ the controller's cocotb testbench, reference model and reset test |
+| model/ | Behavioural model, its characterisation command and block benches, long random patterns |
+| flow/ | The controller's OpenROAD flow: configuration, constraints and run script |
 | benches/ | ngspice decks, their shared subcircuits, the pattern checker and the offset post script |
 | signoff/ | The slice's configuration, the drawn cells' configuration, the locked limits, pending list |
 | tests/ | pytest, generators and their cases, planted faults |
-| doc/ | Datasheet, design review, design failures, layout pictures |
+| doc/ | Datasheet, design review, design failures, layout pictures, plots and their script |
