@@ -54,8 +54,12 @@ def model_log(spec, corner):
     return figures(only(spec.glob(f"model/{corner}/command.log"), f"model log at {corner}"))
 
 
-def footer(fig, label):
+def save(fig, label, out, name):
+    """Marks the plot with its generator and run, and writes it as a small PNG."""
     fig.text(0.99, 0.01, f"doc/plots.py, {label}", ha="right", va="bottom", fontsize=5, color="0.4")
+    fig.tight_layout()
+    fig.savefig(out / name, dpi=150)
+    plt.close(fig)
 
 
 def read_access(spec, label, out):
@@ -75,10 +79,7 @@ def read_access(spec, label, out):
     ax.set_ylim(0, 4.3)
     ax.legend(fontsize=6, loc="upper left", ncol=3)
     ax.set_title("Read access (limits 2.5 and 4.0 ns, stretch 1.8 ns)", fontsize=8)
-    footer(fig, label)
-    fig.tight_layout()
-    fig.savefig(out / "read_access.png", dpi=150)
-    plt.close(fig)
+    save(fig, label, out, "read_access.png")
 
 
 def split_phase(spec, label, out):
@@ -101,10 +102,7 @@ def split_phase(spec, label, out):
     ax.set_ylim(0, None)
     ax.legend(fontsize=6, loc="lower right")
     ax.set_title(f"Split against ripple phase, {corner}, extracted", fontsize=8)
-    footer(fig, label)
-    fig.tight_layout()
-    fig.savefig(out / "split_phase.png", dpi=150)
-    plt.close(fig)
+    save(fig, label, out, "split_phase.png")
 
 
 def energy(spec, label, out):
@@ -120,10 +118,7 @@ def energy(spec, label, out):
     ax.set_xlabel("energy in one fast cycle (pJ)")
     ax.tick_params(axis="y", labelsize=6)
     ax.set_title(f"Energy by block, tt, model: {found['energy_pj']:.2f} pJ (limit 14 pJ)", fontsize=8)
-    footer(fig, label)
-    fig.tight_layout()
-    fig.savefig(out / "energy.png", dpi=150)
-    plt.close(fig)
+    save(fig, label, out, "energy.png")
 
 
 def error_probability(spec, label, out):
@@ -140,10 +135,7 @@ def error_probability(spec, label, out):
     ax.set_ylim(-20, 0)
     ax.legend(fontsize=6)
     ax.set_title("Sense-error probability against split, model", fontsize=8)
-    footer(fig, label)
-    fig.tight_layout()
-    fig.savefig(out / "error_probability.png", dpi=150)
-    plt.close(fig)
+    save(fig, label, out, "error_probability.png")
 
 
 def main():

@@ -6,6 +6,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rtl" / "tb"))
+
+from controller_model import ControllerModel, Outputs, Request  # noqa: E402
+
 ENTRIES = 16
 BITS = 6
 READ_PORTS = 6
@@ -87,91 +91,32 @@ def rom_rows():
 
 # controller
 
-@dataclass
-class CtrlOut:
-    re: int = 0
-    we: int = 0
-    alloc: int = 0
-    restore: int = 0
-    alloc_tag: int = 0
-    full: int = 0
-    hold: int = 0
-    error: int = 0
+def request_of(row):
+    """The controller's inputs for one row of the rename stage."""
+    return Request(
+        re_in=sum(1 << port for port in row.reads),
+        we_in=sum(1 << port for port in row.writes),
+        wa0=row.writes.get(0, (0, 0))[0],
+        wa1=row.writes.get(1, (0, 0))[0],
+        alloc_req=row.alloc,
+        release_req=row.release is not None,
+        release_tag=row.release or 0,
+        restore_req=row.restore is not None,
+        restore_tag=row.restore or 0,
+    )
 
 
-class Controller:
-    """Cycle model of rtl/esstash_ctrl.sv: outputs from the registered state and this
-    cycle's request, then the state update at the rising edge that ends the cycle."""
+def controller_cycle(model, rst_n, row):
+    """Outputs of the controller's reference model during one cycle, then the edge that
+    ends it; while rst_n is low the state stays cleared."""
+    request = request_of(row)
+    if not rst_n:
+        model.reset()
+        return model.outputs(request)
+    out = model.outputs(request)
+    model.clock(request)
+    return out
 
-    def __init__(self):
-        self.reset()
-
-    def reset(self):
-        self.valid = 0
-        self.younger = [0] * CHECKPOINTS
-        self.we = 0
-
-    def step(self, rst_n, request):
-        """Outputs during one cycle, then the edge that ends it."""
-        if not rst_n:
-            self.reset()
-
-        bit = lambda tag: 1 << tag
-        clash = (request.restore is not None and request.release is not None
-                 and request.restore == request.release)
-        restore_ok = (request.restore is not None and not clash
-                      and bool(self.valid & bit(request.restore)))
-        release_ok = (request.release is not None and not clash
-                      and bool(self.valid & bit(request.release)))
-        restore_bad = request.restore is not None and not restore_ok
-        release_bad = request.release is not None and not release_ok
-        alloc_live = request.alloc and not restore_ok
-        alloc_ok = alloc_live and self.valid != 0b1111
-        alloc_bad = alloc_live and self.valid == 0b1111
-
-        pick, pick_tag = 0, 0
-        if alloc_ok:
-            pick_tag = next(t for t in range(CHECKPOINTS) if not self.valid & bit(t))
-            pick = bit(pick_tag)
-
-        freed = 0
-        if restore_ok:
-            freed |= bit(request.restore) | (self.younger[request.restore] & self.valid)
-        if release_ok:
-            freed |= bit(request.release)
-
-        we_in = sum(bit(p) for p in request.writes)
-        same_entry = (len(request.writes) == 2
-                      and request.writes[0][0] == request.writes[1][0])
-        we_resolved = we_in & ~1 if same_entry else we_in
-        re_in = sum(bit(p) for p in request.reads)
-
-        out = CtrlOut(
-            re=0 if restore_ok else re_in,
-            we=self.we,
-            alloc=pick,
-            restore=bit(request.restore) if restore_ok else 0,
-            alloc_tag=pick_tag if alloc_ok else 0,
-            full=int(self.valid == 0b1111),
-            hold=int(restore_ok),
-            error=int(restore_bad or release_bad or alloc_bad),
-        )
-
-        if rst_n:
-            younger = []
-            for i in range(CHECKPOINTS):
-                if (freed | pick) & bit(i):
-                    younger.append(0)
-                else:
-                    younger.append((self.younger[i] & ~freed)
-                                   | (pick if self.valid & bit(i) else 0))
-            self.valid = (self.valid & ~freed) | pick
-            self.younger = younger
-            self.we = 0 if restore_ok else we_resolved
-        return out
-
-
-# pattern_top
 
 @dataclass
 class Pins:
@@ -185,20 +130,20 @@ class Pins:
     alloc: int = 0
     restore: int = 0
     mode: int = 0
-    ctrl: CtrlOut = field(default_factory=CtrlOut)
+    ctrl: Outputs = field(default_factory=Outputs)
 
 
 def bench_pins(rows, edges):
     """Pins during cycles 0 .. edges-1 (after each rising edge), as pattern_top drives
     them."""
-    controller = Controller()
+    controller = ControllerModel()
     idle = Row()
     write_stage = ((0, 0), (0, 0))
     pins = []
     for edge in range(edges):
         stim = rows[edge] if edge < len(rows) else idle
         rst_n = int(edge >= RESET_ROWS)
-        out = controller.step(rst_n, stim)
+        out = controller_cycle(controller, rst_n, stim)
         ra = tuple(stim.reads.get(p, 0) for p in range(READ_PORTS))
         wa, wd = write_stage
         pins.append(Pins(rst_n=rst_n, re=out.re, ra=ra, we=out.we, wa=wa, wd=wd,

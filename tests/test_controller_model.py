@@ -1,15 +1,11 @@
-"""Known answers of the controller's reference model, and its agreement with the pattern
-generator's cycle model."""
+"""Known answers of the controller's reference model."""
 
-import random
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "rtl" / "tb"))
-sys.path.insert(0, str(ROOT / "tests"))
 
-import gen_pattern as gen  # noqa: E402
 from controller_model import ControllerModel, Request  # noqa: E402
 
 
@@ -74,26 +70,3 @@ def test_writes_registered_and_squashed():
     allocate(model, 1)
     step(model, Request(we_in=0b11, wa0=1, wa1=2, restore_req=True, restore_tag=0))
     assert step(model, Request()).we == 0
-
-
-def test_agrees_with_pattern_generator_model():
-    rng = random.Random(3)
-    reference, pattern = ControllerModel(), gen.Controller()
-    for n in range(5000):
-        reads = {p: 0 for p in range(6) if rng.random() < 0.5}
-        writes = {p: (rng.randrange(3), 0) for p in range(2) if rng.random() < 0.5}
-        alloc = rng.random() < 0.5
-        release = rng.randrange(4) if rng.random() < 0.3 else None
-        restore = rng.randrange(4) if rng.random() < 0.2 else None
-        request = Request(
-            re_in=sum(1 << p for p in reads), we_in=sum(1 << p for p in writes),
-            wa0=writes.get(0, (0, 0))[0], wa1=writes.get(1, (0, 0))[0], alloc_req=alloc,
-            release_req=release is not None, release_tag=release or 0,
-            restore_req=restore is not None, restore_tag=restore or 0)
-        want = step(reference, request)
-        got = pattern.step(1, gen.row(reads=reads, writes=writes, alloc=alloc, release=release,
-                                      restore=restore))
-        assert (got.re, got.we, got.alloc, got.restore, got.full, got.hold, got.error) == (
-            want.re, want.we, want.alloc, want.restore, want.full, want.hold, want.error), n
-        if want.alloc_tag is not None:
-            assert got.alloc_tag == want.alloc_tag, n

@@ -1,6 +1,5 @@
-"""Tests of the pattern generator, its controller model and the RTL against that model."""
+"""Tests of the pattern generator, and of pattern_top with the controller against it."""
 
-import random
 import shutil
 import subprocess
 import sys
@@ -68,57 +67,7 @@ def test_expected_marks_checkable_bits():
             assert not (c == "1" and v == "x")
 
 
-# controller model
-
-def request(**fields):
-    return gen.row(**fields)
-
-
-def test_model_allocates_lowest_free_and_frees_younger():
-    ctrl = gen.Controller()
-    ctrl.step(0, request())
-    tags = [ctrl.step(1, request(alloc=True)).alloc_tag for _ in range(4)]
-    assert tags == [0, 1, 2, 3]
-    assert ctrl.step(1, request()).full
-    out = ctrl.step(1, request(restore=1, alloc=True, reads={0: 3}))
-    assert (out.restore, out.alloc, out.re, out.hold, out.error) == (0b0010, 0, 0, 1, 0)
-    assert ctrl.valid == 0b0001
-
-
-def test_model_acts_in_the_requesting_cycle():
-    ctrl = gen.Controller()
-    ctrl.step(0, request())
-    out = ctrl.step(1, request(alloc=True, reads={2: 5}, writes={1: (4, 9)}))
-    assert (out.alloc, out.alloc_tag, out.re, out.we, out.full) == (0b0001, 0, 0b000100, 0, 0)
-    assert ctrl.step(1, request()).we == 0b10
-
-
-def test_model_full_allocate_refused_alone():
-    ctrl = gen.Controller()
-    ctrl.step(0, request())
-    for _ in range(4):
-        ctrl.step(1, request(alloc=True))
-    out = ctrl.step(1, request(alloc=True, release=2))
-    assert out.error and out.alloc == 0 and out.full
-    assert ctrl.valid == 0b1011
-
-
-def test_model_restore_and_release_of_one_tag():
-    ctrl = gen.Controller()
-    ctrl.step(0, request())
-    ctrl.step(1, request(alloc=True))
-    out = ctrl.step(1, request(restore=0, release=0))
-    assert out.error and out.restore == 0 and ctrl.valid == 0b0001
-
-
-def test_model_write_collision_drops_port_0():
-    ctrl = gen.Controller()
-    ctrl.step(0, request())
-    ctrl.step(1, request(writes={0: (7, 1), 1: (7, 2)}))
-    assert ctrl.step(1, request()).we == 0b10
-
-
-# RTL against the model
+# pattern_top against the generator
 
 def compile_and_run(tmp_path, sources, top_text):
     iverilog = shutil.which("iverilog")
@@ -167,73 +116,3 @@ def test_pattern_top_matches_model(tmp_path):
                 pins.restore, pins.mode]
         assert [int(f) for f in line.split()] == want, f"edge {edge}"
     assert len(lines) == edges + 1
-
-
-CTRL_BENCH = """`timescale 1ns/1ps
-module bench;
-    logic clk = 1'b0, rst_n = 1'b1;
-    logic [23:0] stimulus [COUNT];
-    logic [5:0] re_in; logic [1:0] we_in; logic [3:0] wa0, wa1;
-    logic alloc_req, release_req, restore_req; logic [1:0] release_tag, restore_tag;
-    logic [5:0] re; logic [1:0] we; logic [3:0] alloc, restore; logic [1:0] alloc_tag;
-    logic full, hold, error;
-    esstash_ctrl ctrl (.*);
-    initial begin
-        $readmemb("STIMULUS", stimulus);
-        {restore_req, restore_tag, release_req, release_tag, alloc_req, wa1, wa0, we_in, re_in} = '0;
-        #0.5 rst_n = 1'b0;
-        #0.5 $display("%b %b %b %b %b %b %b %b", re, we, alloc, restore, alloc_tag, full, hold, error);
-        for (int n = 0; n < COUNT; n++) begin
-            {rst_n, restore_req, restore_tag, release_req, release_tag, alloc_req,
-             wa1, wa0, we_in, re_in} = stimulus[n];
-            #2 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d", re, we, alloc, restore,
-                        alloc_tag, full, hold, error, ctrl.valid);
-            #1 clk = 1'b1;
-            #5 clk = 1'b0;
-        end
-        $finish;
-    end
-endmodule
-"""
-
-
-def test_controller_matches_model_on_random_requests(tmp_path):
-    count = 400
-    rng = random.Random(7)
-    words, requests = [], []
-    for n in range(count):
-        rst_n = int(n > 0 and n != 200)
-        reads = {p: 0 for p in range(6) if rng.random() < 0.5}
-        writes = {p: (rng.choice([3, 9]), 0) for p in range(2) if rng.random() < 0.5}
-        alloc = rng.random() < 0.5
-        release = rng.randrange(4) if rng.random() < 0.3 else None
-        restore = rng.randrange(4) if rng.random() < 0.25 else None
-        requests.append((rst_n, gen.row(reads=reads, writes=writes, alloc=alloc,
-                                        release=release, restore=restore)))
-        fields = [(rst_n, 1), (restore is not None, 1), (restore or 0, 2),
-                  (release is not None, 1), (release or 0, 2), (alloc, 1),
-                  (writes.get(1, (0, 0))[0], 4), (writes.get(0, (0, 0))[0], 4),
-                  (sum(1 << p for p in writes), 2), (sum(1 << p for p in reads), 6)]
-        word = "".join(f"{int(v):0{w}b}" for v, w in fields)
-        words.append(word)
-    stimulus = tmp_path / "stimulus.txt"
-    stimulus.write_text("\n".join(words) + "\n")
-
-    text = CTRL_BENCH.replace("COUNT", str(count)).replace("STIMULUS", str(stimulus))
-    lines = compile_and_run(tmp_path, [RTL / "esstash_ctrl.sv"], text)
-    assert lines[0] == "000000 00 0000 0000 00 0 0 0", "unknown output after reset"
-
-    ctrl = gen.Controller()
-    seen = {"error": 0, "hold": 0, "full": 0}
-    for n, ((rst_n, req), line) in enumerate(zip(requests, lines[1:])):
-        if not rst_n:
-            ctrl.reset()
-        valid = ctrl.valid
-        out = ctrl.step(rst_n, req)
-        want = [out.re, out.we, out.alloc, out.restore, out.alloc_tag, out.full, out.hold,
-                out.error, valid]
-        assert [int(f) for f in line.split()] == want, f"cycle {n}"
-        for key in seen:
-            seen[key] += getattr(out, key)
-    assert len(lines) == count + 1
-    assert all(seen.values()), seen
