@@ -70,54 +70,49 @@ XMWB0 WBLB[0] VSS VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m={cells}
 .ends
 
 * column periphery: six read ports and two write ports of one bit
+* Each port's SAE arrives gated by its RE, so the sense amplifier's own enable is tied on.
 .subckt esstash_column_io RBL[5] RBL[4] RBL[3] RBL[2] RBL[1] RBL[0] RBLB[5] RBLB[4] RBLB[3] RBLB[2] RBLB[1] RBLB[0] WBL[1] WBL[0] WBLB[1] WBLB[0]
-+ RD[5] RD[4] RD[3] RD[2] RD[1] RD[0] D[1] D[0] REN[5] REN[4] REN[3] REN[2] REN[1] REN[0] WEN[1] WEN[0] PCHB SAE VDD VSS
++ RD[5] RD[4] RD[3] RD[2] RD[1] RD[0] D[1] D[0] SAE[5] SAE[4] SAE[3] SAE[2] SAE[1] SAE[0] WEN[1] WEN[0] PCHB VDD VSS
 XPC5 RBL[5] RBLB[5] PCHB VDD precharge
 XPC4 RBL[4] RBLB[4] PCHB VDD precharge
 XPC3 RBL[3] RBLB[3] PCHB VDD precharge
 XPC2 RBL[2] RBLB[2] PCHB VDD precharge
 XPC1 RBL[1] RBLB[1] PCHB VDD precharge
 XPC0 RBL[0] RBLB[0] PCHB VDD precharge
-XSA5 RBL[5] RBLB[5] SAE REN[5] RD[5] VDD VSS sense_amp
-XSA4 RBL[4] RBLB[4] SAE REN[4] RD[4] VDD VSS sense_amp
-XSA3 RBL[3] RBLB[3] SAE REN[3] RD[3] VDD VSS sense_amp
-XSA2 RBL[2] RBLB[2] SAE REN[2] RD[2] VDD VSS sense_amp
-XSA1 RBL[1] RBLB[1] SAE REN[1] RD[1] VDD VSS sense_amp
-XSA0 RBL[0] RBLB[0] SAE REN[0] RD[0] VDD VSS sense_amp
+XSA5 RBL[5] RBLB[5] SAE[5] VDD RD[5] VDD VSS sense_amp
+XSA4 RBL[4] RBLB[4] SAE[4] VDD RD[4] VDD VSS sense_amp
+XSA3 RBL[3] RBLB[3] SAE[3] VDD RD[3] VDD VSS sense_amp
+XSA2 RBL[2] RBLB[2] SAE[2] VDD RD[2] VDD VSS sense_amp
+XSA1 RBL[1] RBLB[1] SAE[1] VDD RD[1] VDD VSS sense_amp
+XSA0 RBL[0] RBLB[0] SAE[0] VDD RD[0] VDD VSS sense_amp
 XWD1 D[1] WEN[1] WBL[1] WBLB[1] VDD VSS write_driver
 XWD0 D[0] WEN[0] WBL[0] WBLB[0] VDD VSS write_driver
 
 .ends
 
 * clock distribution
-* The read, checkpoint and mode registers take the buffered clock, the write registers
-* its inverse, so WE, WA and WD are captured at CLK falling. Both end in x16 drivers so
-* the register clocks have sharp edges, which keeps the 0.3 ns input window at ss. The
-* inverse takes three stages, not one, so its insertion is no shorter than the buffered
-* clock's: with one stage the write registers missed the window at ss.
-.subckt esstash_clock CLK CLKR CLKF VDD VSS
+* One buffer drives the 39 read-side latches and the timing block. The write inputs are
+* not captured, so there is no falling-edge clock.
+.subckt esstash_clock CLK CLKR VDD VSS
 XCKR CLKR CLK VDD VSS sg13g2_buf_16
-XCKN CLKN CLK VDD VSS sg13g2_inv_4
-XCKF CLKF CLKN VDD VSS sg13g2_buf_16
 XCCR CLKR VSS cparasitic C=60f
-XCCF CLKF VSS cparasitic C=40f
 .ends
 
-* input register groups
-.subckt esstash_reg4 D[3] D[2] D[1] D[0] CLK Q[3] Q[2] Q[1] Q[0] VDD VSS
-X3 D[3] CLK Q[3] QB[3] VDD VSS in_reg
-X2 D[2] CLK Q[2] QB[2] VDD VSS in_reg
-X1 D[1] CLK Q[1] QB[1] VDD VSS in_reg
-X0 D[0] CLK Q[0] QB[0] VDD VSS in_reg
+* read-side latch groups
+.subckt esstash_latch4 D[3] D[2] D[1] D[0] CLK Q[3] Q[2] Q[1] Q[0] VDD VSS
+X3 D[3] CLK Q[3] VDD VSS in_latch
+X2 D[2] CLK Q[2] VDD VSS in_latch
+X1 D[1] CLK Q[1] VDD VSS in_latch
+X0 D[0] CLK Q[0] VDD VSS in_latch
 .ends
 
-.subckt esstash_reg6 D[5] D[4] D[3] D[2] D[1] D[0] CLK Q[5] Q[4] Q[3] Q[2] Q[1] Q[0] VDD VSS
-X5 D[5] CLK Q[5] QB[5] VDD VSS in_reg
-X4 D[4] CLK Q[4] QB[4] VDD VSS in_reg
-X3 D[3] CLK Q[3] QB[3] VDD VSS in_reg
-X2 D[2] CLK Q[2] QB[2] VDD VSS in_reg
-X1 D[1] CLK Q[1] QB[1] VDD VSS in_reg
-X0 D[0] CLK Q[0] QB[0] VDD VSS in_reg
+.subckt esstash_latch6 D[5] D[4] D[3] D[2] D[1] D[0] CLK Q[5] Q[4] Q[3] Q[2] Q[1] Q[0] VDD VSS
+X5 D[5] CLK Q[5] VDD VSS in_latch
+X4 D[4] CLK Q[4] VDD VSS in_latch
+X3 D[3] CLK Q[3] VDD VSS in_latch
+X2 D[2] CLK Q[2] VDD VSS in_latch
+X1 D[1] CLK Q[1] VDD VSS in_latch
+X0 D[0] CLK Q[0] VDD VSS in_latch
 .ends
 
 * the slice
@@ -144,39 +139,40 @@ X0 D[0] CLK Q[0] QB[0] VDD VSS in_reg
 + RD5[5] RD5[4] RD5[3] RD5[2] RD5[1] RD5[0]
 + VDD VSS
 
-Xclock CLK CLKR CLKF VDD VSS esstash_clock
+Xclock CLK CLKR VDD VSS esstash_clock
 
-* rising-edge registers
-Xrareg0 RA0[3] RA0[2] RA0[1] RA0[0] CLKR RAQ0[3] RAQ0[2] RAQ0[1] RAQ0[0] VDD VSS esstash_reg4
-Xrareg1 RA1[3] RA1[2] RA1[1] RA1[0] CLKR RAQ1[3] RAQ1[2] RAQ1[1] RAQ1[0] VDD VSS esstash_reg4
-Xrareg2 RA2[3] RA2[2] RA2[1] RA2[0] CLKR RAQ2[3] RAQ2[2] RAQ2[1] RAQ2[0] VDD VSS esstash_reg4
-Xrareg3 RA3[3] RA3[2] RA3[1] RA3[0] CLKR RAQ3[3] RAQ3[2] RAQ3[1] RAQ3[0] VDD VSS esstash_reg4
-Xrareg4 RA4[3] RA4[2] RA4[1] RA4[0] CLKR RAQ4[3] RAQ4[2] RAQ4[1] RAQ4[0] VDD VSS esstash_reg4
-Xrareg5 RA5[3] RA5[2] RA5[1] RA5[0] CLKR RAQ5[3] RAQ5[2] RAQ5[1] RAQ5[0] VDD VSS esstash_reg4
-Xrereg RE[5] RE[4] RE[3] RE[2] RE[1] RE[0] CLKR REQ[5] REQ[4] REQ[3] REQ[2] REQ[1] REQ[0] VDD VSS esstash_reg6
-Xalreg ALLOC[3] ALLOC[2] ALLOC[1] ALLOC[0] CLKR AI[3] AI[2] AI[1] AI[0] VDD VSS esstash_reg4
-Xrsreg RESTORE[3] RESTORE[2] RESTORE[1] RESTORE[0] CLKR RI[3] RI[2] RI[1] RI[0] VDD VSS esstash_reg4
-Xmodereg MODE CLKR MODEQ MODEQB VDD VSS in_reg
-
-* falling-edge registers
-Xwereg1 WE[1] CLKF WEQ[1] WEQB[1] VDD VSS in_reg
-Xwereg0 WE[0] CLKF WEQ[0] WEQB[0] VDD VSS in_reg
-Xwareg0 WA0[3] WA0[2] WA0[1] WA0[0] CLKF WAQ0[3] WAQ0[2] WAQ0[1] WAQ0[0] VDD VSS esstash_reg4
-Xwareg1 WA1[3] WA1[2] WA1[1] WA1[0] CLKF WAQ1[3] WAQ1[2] WAQ1[1] WAQ1[0] VDD VSS esstash_reg4
-Xwdreg0 WD0[5] WD0[4] WD0[3] WD0[2] WD0[1] WD0[0] CLKF WDQ0[5] WDQ0[4] WDQ0[3] WDQ0[2] WDQ0[1] WDQ0[0] VDD VSS esstash_reg6
-Xwdreg1 WD1[5] WD1[4] WD1[3] WD1[2] WD1[1] WD1[0] CLKF WDQ1[5] WDQ1[4] WDQ1[3] WDQ1[2] WDQ1[1] WDQ1[0] VDD VSS esstash_reg6
+* read-side latches, transparent while CLK is low
+Xralat0 RA0[3] RA0[2] RA0[1] RA0[0] CLKR RAQ0[3] RAQ0[2] RAQ0[1] RAQ0[0] VDD VSS esstash_latch4
+Xralat1 RA1[3] RA1[2] RA1[1] RA1[0] CLKR RAQ1[3] RAQ1[2] RAQ1[1] RAQ1[0] VDD VSS esstash_latch4
+Xralat2 RA2[3] RA2[2] RA2[1] RA2[0] CLKR RAQ2[3] RAQ2[2] RAQ2[1] RAQ2[0] VDD VSS esstash_latch4
+Xralat3 RA3[3] RA3[2] RA3[1] RA3[0] CLKR RAQ3[3] RAQ3[2] RAQ3[1] RAQ3[0] VDD VSS esstash_latch4
+Xralat4 RA4[3] RA4[2] RA4[1] RA4[0] CLKR RAQ4[3] RAQ4[2] RAQ4[1] RAQ4[0] VDD VSS esstash_latch4
+Xralat5 RA5[3] RA5[2] RA5[1] RA5[0] CLKR RAQ5[3] RAQ5[2] RAQ5[1] RAQ5[0] VDD VSS esstash_latch4
+Xrelat RE[5] RE[4] RE[3] RE[2] RE[1] RE[0] CLKR REQ[5] REQ[4] REQ[3] REQ[2] REQ[1] REQ[0] VDD VSS esstash_latch6
+Xallat ALLOC[3] ALLOC[2] ALLOC[1] ALLOC[0] CLKR AI[3] AI[2] AI[1] AI[0] VDD VSS esstash_latch4
+Xrslat RESTORE[3] RESTORE[2] RESTORE[1] RESTORE[0] CLKR RI[3] RI[2] RI[1] RI[0] VDD VSS esstash_latch4
+Xmodelat MODE CLKR MODEQ VDD VSS in_latch
 
 * timing and checkpoint lines
-Xtiming CLKR MODEQ RESTORING WLEN SAE PCHB CKEN WWEN VDD VSS timing
-* one line driver a half comb, so each sees 48 cells; both drive RESTORING
-Xckpthi AI[3] AI[2] AI[1] AI[0] RI[3] RI[2] RI[1] RI[0] CKEN CLKR ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0] RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] RESTORING VDD VSS ckpt_driver
-Xckptlo AI[3] AI[2] AI[1] AI[0] RI[3] RI[2] RI[1] RI[0] CKEN CLKR ALLOCLO[3] ALLOCLO[2] ALLOCLO[1] ALLOCLO[0] RESTORELO[3] RESTORELO[2] RESTORELO[1] RESTORELO[0] RESTORING VDD VSS ckpt_driver
-XCSAE SAE VSS cparasitic C=80f
+Xtiming CLKR MODEQ REQ[5] REQ[4] REQ[3] REQ[2] REQ[1] REQ[0] RESTORING RESTORING_LOW WLEN
++ SAE[5] SAE[4] SAE[3] SAE[2] SAE[1] SAE[0] PCHB CKEN WWEN VDD VSS timing
+* one line driver a half comb, so each sees 48 cells; both drive RESTORING and RESTORING_LOW
+Xckpthi AI[3] AI[2] AI[1] AI[0] RI[3] RI[2] RI[1] RI[0] CKEN ALLOCHI[3] ALLOCHI[2] ALLOCHI[1] ALLOCHI[0]
++ RESTOREHI[3] RESTOREHI[2] RESTOREHI[1] RESTOREHI[0] RESTORING RESTORING_LOW VDD VSS ckpt_driver
+Xckptlo AI[3] AI[2] AI[1] AI[0] RI[3] RI[2] RI[1] RI[0] CKEN ALLOCLO[3] ALLOCLO[2] ALLOCLO[1] ALLOCLO[0]
++ RESTORELO[3] RESTORELO[2] RESTORELO[1] RESTORELO[0] RESTORING RESTORING_LOW VDD VSS ckpt_driver
 XCPCHB PCHB VSS cparasitic C=80f
+* each port's SAE runs across the six columns, about 100 um of Metal3
+XCSAE5 SAE[5] VSS cparasitic C=20f
+XCSAE4 SAE[4] VSS cparasitic C=20f
+XCSAE3 SAE[3] VSS cparasitic C=20f
+XCSAE2 SAE[2] VSS cparasitic C=20f
+XCSAE1 SAE[1] VSS cparasitic C=20f
+XCSAE0 SAE[0] VSS cparasitic C=20f
 
-* write pulses
-XWEN1 WEN[1] WEQ[1] WWEN VDD VSS sg13g2_and2_2
-XWEN0 WEN[0] WEQ[0] WWEN VDD VSS sg13g2_and2_2
+* write pulses, straight from the WE pins
+XWEN1 WEN[1] WE[1] WWEN VDD VSS sg13g2_and2_2
+XWEN0 WEN[0] WE[0] WWEN VDD VSS sg13g2_and2_2
 
 * row decoders, six read ports then two write ports
 Xrdec0 RAQ0[3] RAQ0[2] RAQ0[1] RAQ0[0] REQ[0] WLEN
@@ -191,9 +187,9 @@ Xrdec4 RAQ4[3] RAQ4[2] RAQ4[1] RAQ4[0] REQ[4] WLEN
 + RWL15[4] RWL14[4] RWL13[4] RWL12[4] RWL11[4] RWL10[4] RWL9[4] RWL8[4] RWL7[4] RWL6[4] RWL5[4] RWL4[4] RWL3[4] RWL2[4] RWL1[4] RWL0[4] VDD VSS row_decoder
 Xrdec5 RAQ5[3] RAQ5[2] RAQ5[1] RAQ5[0] REQ[5] WLEN
 + RWL15[5] RWL14[5] RWL13[5] RWL12[5] RWL11[5] RWL10[5] RWL9[5] RWL8[5] RWL7[5] RWL6[5] RWL5[5] RWL4[5] RWL3[5] RWL2[5] RWL1[5] RWL0[5] VDD VSS row_decoder
-Xwdec0 WAQ0[3] WAQ0[2] WAQ0[1] WAQ0[0] WEQ[0] WWEN
+Xwdec0 WA0[3] WA0[2] WA0[1] WA0[0] WE[0] WWEN
 + WWL15[0] WWL14[0] WWL13[0] WWL12[0] WWL11[0] WWL10[0] WWL9[0] WWL8[0] WWL7[0] WWL6[0] WWL5[0] WWL4[0] WWL3[0] WWL2[0] WWL1[0] WWL0[0] VDD VSS row_decoder
-Xwdec1 WAQ1[3] WAQ1[2] WAQ1[1] WAQ1[0] WEQ[1] WWEN
+Xwdec1 WA1[3] WA1[2] WA1[1] WA1[0] WE[1] WWEN
 + WWL15[1] WWL14[1] WWL13[1] WWL12[1] WWL11[1] WWL10[1] WWL9[1] WWL8[1] WWL7[1] WWL6[1] WWL5[1] WWL4[1] WWL3[1] WWL2[1] WWL1[1] WWL0[1] VDD VSS row_decoder
 
 
@@ -398,25 +394,25 @@ Xcolload4 RBL4[5] RBL4[4] RBL4[3] RBL4[2] RBL4[1] RBL4[0]
 Xio0 RBL0[5] RBL0[4] RBL0[3] RBL0[2] RBL0[1] RBL0[0]
 + RBLB0[5] RBLB0[4] RBLB0[3] RBLB0[2] RBLB0[1] RBLB0[0]
 + WBL0[1] WBL0[0] WBLB0[1] WBLB0[0]
-+ RD5[0] RD4[0] RD3[0] RD2[0] RD1[0] RD0[0] WDQ1[0] WDQ0[0] REQ[5] REQ[4] REQ[3] REQ[2] REQ[1] REQ[0] WEN[1] WEN[0] PCHB SAE VDD VSS esstash_column_io
++ RD5[0] RD4[0] RD3[0] RD2[0] RD1[0] RD0[0] WD1[0] WD0[0] SAE[5] SAE[4] SAE[3] SAE[2] SAE[1] SAE[0] WEN[1] WEN[0] PCHB VDD VSS esstash_column_io
 Xio1 RBL1[5] RBL1[4] RBL1[3] RBL1[2] RBL1[1] RBL1[0]
 + RBLB1[5] RBLB1[4] RBLB1[3] RBLB1[2] RBLB1[1] RBLB1[0]
 + WBL1[1] WBL1[0] WBLB1[1] WBLB1[0]
-+ RD5[1] RD4[1] RD3[1] RD2[1] RD1[1] RD0[1] WDQ1[1] WDQ0[1] REQ[5] REQ[4] REQ[3] REQ[2] REQ[1] REQ[0] WEN[1] WEN[0] PCHB SAE VDD VSS esstash_column_io
++ RD5[1] RD4[1] RD3[1] RD2[1] RD1[1] RD0[1] WD1[1] WD0[1] SAE[5] SAE[4] SAE[3] SAE[2] SAE[1] SAE[0] WEN[1] WEN[0] PCHB VDD VSS esstash_column_io
 Xio2 RBL2[5] RBL2[4] RBL2[3] RBL2[2] RBL2[1] RBL2[0]
 + RBLB2[5] RBLB2[4] RBLB2[3] RBLB2[2] RBLB2[1] RBLB2[0]
 + WBL2[1] WBL2[0] WBLB2[1] WBLB2[0]
-+ RD5[2] RD4[2] RD3[2] RD2[2] RD1[2] RD0[2] WDQ1[2] WDQ0[2] REQ[5] REQ[4] REQ[3] REQ[2] REQ[1] REQ[0] WEN[1] WEN[0] PCHB SAE VDD VSS esstash_column_io
++ RD5[2] RD4[2] RD3[2] RD2[2] RD1[2] RD0[2] WD1[2] WD0[2] SAE[5] SAE[4] SAE[3] SAE[2] SAE[1] SAE[0] WEN[1] WEN[0] PCHB VDD VSS esstash_column_io
 Xio3 RBL3[5] RBL3[4] RBL3[3] RBL3[2] RBL3[1] RBL3[0]
 + RBLB3[5] RBLB3[4] RBLB3[3] RBLB3[2] RBLB3[1] RBLB3[0]
 + WBL3[1] WBL3[0] WBLB3[1] WBLB3[0]
-+ RD5[3] RD4[3] RD3[3] RD2[3] RD1[3] RD0[3] WDQ1[3] WDQ0[3] REQ[5] REQ[4] REQ[3] REQ[2] REQ[1] REQ[0] WEN[1] WEN[0] PCHB SAE VDD VSS esstash_column_io
++ RD5[3] RD4[3] RD3[3] RD2[3] RD1[3] RD0[3] WD1[3] WD0[3] SAE[5] SAE[4] SAE[3] SAE[2] SAE[1] SAE[0] WEN[1] WEN[0] PCHB VDD VSS esstash_column_io
 Xio4 RBL4[5] RBL4[4] RBL4[3] RBL4[2] RBL4[1] RBL4[0]
 + RBLB4[5] RBLB4[4] RBLB4[3] RBLB4[2] RBLB4[1] RBLB4[0]
 + WBL4[1] WBL4[0] WBLB4[1] WBLB4[0]
-+ RD5[4] RD4[4] RD3[4] RD2[4] RD1[4] RD0[4] WDQ1[4] WDQ0[4] REQ[5] REQ[4] REQ[3] REQ[2] REQ[1] REQ[0] WEN[1] WEN[0] PCHB SAE VDD VSS esstash_column_io
++ RD5[4] RD4[4] RD3[4] RD2[4] RD1[4] RD0[4] WD1[4] WD0[4] SAE[5] SAE[4] SAE[3] SAE[2] SAE[1] SAE[0] WEN[1] WEN[0] PCHB VDD VSS esstash_column_io
 Xio5 RBL5[5] RBL5[4] RBL5[3] RBL5[2] RBL5[1] RBL5[0]
 + RBLB5[5] RBLB5[4] RBLB5[3] RBLB5[2] RBLB5[1] RBLB5[0]
 + WBL5[1] WBL5[0] WBLB5[1] WBLB5[0]
-+ RD5[5] RD4[5] RD3[5] RD2[5] RD1[5] RD0[5] WDQ1[5] WDQ0[5] REQ[5] REQ[4] REQ[3] REQ[2] REQ[1] REQ[0] WEN[1] WEN[0] PCHB SAE VDD VSS esstash_column_io
++ RD5[5] RD4[5] RD3[5] RD2[5] RD1[5] RD0[5] WD1[5] WD0[5] SAE[5] SAE[4] SAE[3] SAE[2] SAE[1] SAE[0] WEN[1] WEN[0] PCHB VDD VSS esstash_column_io
 .ends
