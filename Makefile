@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := rat_bit precharge sense_amp write_driver in_reg row_decoder ckpt_driver timing
+CELLS := rat_bit precharge sense_amp write_driver in_latch row_decoder ckpt_driver timing
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)

@@ -3,8 +3,10 @@
 * Cell A (entry 15, bit 5) starts with Q = 1 and checkpoints 0 1 0 1, and cell B
 * (entry 15, bit 4) with the complement. The sequence r0 r1 a0 r2 a1 r3 a2 r1 a3 changes
 * both cells at every step, so each checkpoint is allocated and restored once with each
-* value. A and B sit on the upper half comb with 46 more cells (one m = 46 cell with A's
-* data), and the lower half comb carries 48.
+* value, and the first two restores come back to back from checkpoints of opposite data.
+* A and B sit on the upper half comb with 46 more cells (one m = 46 cell with A's data),
+* and the lower half comb carries 48. Every command is valid only in the 0.3 ns before its
+* edge, with the opposite value outside, so it reaches the latches at its window's edge.
 
 .include $ROOT/spice/esstash_slice.spice
 .csparam vhalf = {vdd/2}
@@ -12,6 +14,7 @@
 .csparam vhigh = {0.7*vdd}
 .csparam v10 = {0.1*vdd}
 .csparam v90 = {0.9*vdd}
+.csparam vsupply = {vdd}
 
 * supply
 Vdd VDD 0 {vdd}
@@ -36,20 +39,26 @@ Xprs2 s_rs2 RS2 VDD 0 pin_driver
 Xprs1 s_rs1 RS1 VDD 0 pin_driver
 Xprs0 s_rs0 RS0 VDD 0 pin_driver
 
-* clock and registers
-* The slice's other 31 rising-edge and 22 falling-edge registers load the clock.
-Xclock CLK CLKR CLKF VDD 0 esstash_clock
-Xalloc AL3 AL2 AL1 AL0 CLKR AI3 AI2 AI1 AI0 VDD 0 esstash_reg4
-Xrestore RS3 RS2 RS1 RS0 CLKR RI3 RI2 RI1 RI0 VDD 0 esstash_reg4
-Xrisingload 0 CLKR RLQ RLQB VDD 0 in_reg m=31
-Xfallingload 0 CLKF FLQ FLQB VDD 0 in_reg m=22
+* clock and latches; the slice's other 31 latches load the clock
+Xclock CLK CLKR VDD 0 esstash_clock
+Xalloc AL3 AL2 AL1 AL0 CLKR AI3 AI2 AI1 AI0 VDD 0 esstash_latch4
+Xrestore RS3 RS2 RS1 RS0 CLKR RI3 RI2 RI1 RI0 VDD 0 esstash_latch4
+Xlatchload 0 CLKR LQ VDD 0 in_latch m=31
 
-* timing and checkpoint lines
-Xtiming CLKR 0 RESTORING WLEN SAE PCHB CKEN WWEN VDD 0 timing
-XCSAE SAE 0 cparasitic C=80f
+* timing, no read; six idle read decoders load WLEN, two write decoders and the write
+* enables WWEN, and every precharge PCHB
+Xtiming CLKR 0 0 0 0 0 0 0 RESTORING RESTORING_LOW WLEN SAE5 SAE4 SAE3 SAE2 SAE1 SAE0 PCHB CKEN WWEN VDD 0 timing
 XCPCHB PCHB 0 cparasitic C=80f
-Xckpt AI3 AI2 AI1 AI0 RI3 RI2 RI1 RI0 CKEN CLKR AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L RESTORING VDD 0 ckpt_driver
-Xckptlo AI3 AI2 AI1 AI0 RI3 RI2 RI1 RI0 CKEN CLKR AL3LO AL2LO AL1LO AL0LO RS3LO RS2LO RS1LO RS0LO RESTORING VDD 0 ckpt_driver
+Xpcload VDD VDD PCHB VDD precharge m=36
+Xrdload 0 0 0 0 0 WLEN
++ NR15 NR14 NR13 NR12 NR11 NR10 NR9 NR8 NR7 NR6 NR5 NR4 NR3 NR2 NR1 NR0 VDD 0 row_decoder m=6
+Xwwload 0 0 0 0 0 WWEN
++ NW15 NW14 NW13 NW12 NW11 NW10 NW9 NW8 NW7 NW6 NW5 NW4 NW3 NW2 NW1 NW0 VDD 0 row_decoder m=2
+Xwenload WENL 0 WWEN VDD 0 sg13g2_and2_2 m=12
+
+* checkpoint lines, one driver a half comb
+Xckpt AI3 AI2 AI1 AI0 RI3 RI2 RI1 RI0 CKEN AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L RESTORING RESTORING_LOW VDD 0 ckpt_driver
+Xckptlo AI3 AI2 AI1 AI0 RI3 RI2 RI1 RI0 CKEN AL3LO AL2LO AL1LO AL0LO RS3LO RS2LO RS1LO RS0LO RESTORING RESTORING_LOW VDD 0 ckpt_driver
 * spine of each half comb, 90 um of Metal3; the cells carry the rest of the line
 XCAL3L AL3L 0 cparasitic C=18f
 XCAL2L AL2L 0 cparasitic C=18f
@@ -77,12 +86,6 @@ Xrest 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VD
 + AL3L AL2L AL1L AL0L RS3L RS2L RS1L RS0L VDD 0 rat_bit m=46
 Xlower 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + AL3LO AL2LO AL1LO AL0LO RS3LO RS2LO RS1LO RS0LO VDD 0 rat_bit m=48
-
-* checkpoint registers start idle
-* Left to the operating point, the restore registers can come up holding several bits,
-* and the first clock edge would then restore the cells before the sequence starts.
-.ic v(xalloc.x3.s1)={vdd} v(xalloc.x2.s1)={vdd} v(xalloc.x1.s1)={vdd} v(xalloc.x0.s1)={vdd}
-.ic v(xrestore.x3.s1)={vdd} v(xrestore.x2.s1)={vdd} v(xrestore.x1.s1)={vdd} v(xrestore.x0.s1)={vdd}
 
 .ic v(xa.q)={vdd} v(xa.qb)=0
 + v(xa.cq[0])=0 v(xa.cqb[0])={vdd} v(xa.cq[1])={vdd} v(xa.cqb[1])=0
@@ -148,7 +151,46 @@ while cycle lt 10
   let checkpoint_errors = checkpoint_errors + mean(wrong) * length(wrong)
   let cycle = cycle + 1
 end
+
+* commands of cycles 0 to 10: kind 1 allocates, 2 restores, checkpoint number
+compose kind values 0 2 2 1 2 1 2 1 2 1 0
+compose which values 0 0 1 0 2 1 3 2 1 3 0
+
+* the write pulse runs after every cycle but a restore
+let cycle = 0
+while cycle lt 10
+  let from = (6 + 6 * cycle) * 1e-9
+  let to = (8.95 + 6 * cycle) * 1e-9
+  meas tran pulse max v(wwen) from=$&from to=$&to
+  if kind[cycle] = 2
+    let checkpoint_errors = checkpoint_errors + (pulse gt v10)
+  else
+    let checkpoint_errors = checkpoint_errors + (pulse lt v90)
+  end
+  let cycle = cycle + 1
+end
 echo "checkpoint_errors = $&checkpoint_errors"
+
+* highest level of every unselected ALLOC and RESTORE line in each cycle, in % of VDD
+let cycle = 0
+while cycle lt 11
+  let from = (3 + 6 * cycle) * 1e-9
+  let to = (8.95 + 6 * cycle) * 1e-9
+  let peak = 0
+  foreach k 0 1 2 3
+    foreach half l lo
+      meas tran line max v(al{$k}{$half}) from=$&from to=$&to
+      let chosen = (kind[cycle] eq 1) * (which[cycle] eq $k)
+      let peak = max(peak, line * (1 - chosen))
+      meas tran line max v(rs{$k}{$half}) from=$&from to=$&to
+      let chosen = (kind[cycle] eq 2) * (which[cycle] eq $k)
+      let peak = max(peak, line * (1 - chosen))
+    end
+  end
+  let unselected = 100 * peak / vsupply
+  echo "unselected_line_pct = $&unselected"
+  let cycle = cycle + 1
+end
 
 * rising edges of CLK at the pin that capture the nine commands
 meas tran edge1 when v(clk)=vhalf rise=1 from=8.5n

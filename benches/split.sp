@@ -1,6 +1,6 @@
 * Esstash bitline split at sense enable under supply ripple, both modes
 
-* Ports 0 and 1 read entry 15 (Q = 1) and entry 14 (Q = 0) of the critical column in
+* Ports 0 and 1 read entry 15 (Q = 1) and entry 0 (Q = 0) of the critical column in
 * one cycle while checkpoint 0 is allocated with opposite data in all 96 cells. The
 * supply has a 120 mV square ripple at 200 MHz behind 0.5 ohm. A first run in each mode
 * finds the development window, from precharge release to sense enable, and then a rising
@@ -12,7 +12,7 @@
 
 .control
 set num_threads=1
-save pchb sae xpath.rbl0 xpath.rblb0 xpath.rbl1 xpath.rblb1
+save pchb sae0 xpath.rbl0 xpath.rblb0 xpath.rbl1 xpath.rblb1
 
 * loop state lives in the constant plot, made before the first run
 let worst = vector(2)
@@ -41,13 +41,13 @@ while mode_index lt 2
   alter @vripple[pulse] = [ $&ripple_v -$&ripple_v $&late $&ripple_t $&ripple_t $&ripple_w $&ripple_p ]
   run
   meas tran open when v(pchb)=vhalf rise=1 from=$&edge_clock_c
-  meas tran sense when v(sae)=vhalf rise=1 from=$&edge_clock_c
+  meas tran sense when v(sae0)=vhalf rise=1 from=$&edge_clock_c
   let open_time = open
   let sense_time = sense
-  meas tran one_hi find v(xpath.rbl0) when v(sae)=vhalf rise=1 
-  meas tran one_lo find v(xpath.rblb0) when v(sae)=vhalf rise=1
-  meas tran zero_hi find v(xpath.rblb1) when v(sae)=vhalf rise=1
-  meas tran zero_lo find v(xpath.rbl1) when v(sae)=vhalf rise=1
+  meas tran one_hi find v(xpath.rbl0) when v(sae0)=vhalf rise=1 
+  meas tran one_lo find v(xpath.rblb0) when v(sae0)=vhalf rise=1
+  meas tran zero_hi find v(xpath.rblb1) when v(sae0)=vhalf rise=1
+  meas tran zero_lo find v(xpath.rbl1) when v(sae0)=vhalf rise=1
   let smallest = one_hi - one_lo
   if zero_hi - zero_lo lt smallest
     let smallest = zero_hi - zero_lo
@@ -67,10 +67,10 @@ while mode_index lt 2
       let start = open_time + step * 0.1n - ripple_lead
       alter @vripple[pulse] = [ $&before $&after $&start $&ripple_t $&ripple_t $&ripple_w $&ripple_p ]
       run
-      meas tran one_hi find v(xpath.rbl0) when v(sae)=vhalf rise=1
-      meas tran one_lo find v(xpath.rblb0) when v(sae)=vhalf rise=1
-      meas tran zero_hi find v(xpath.rblb1) when v(sae)=vhalf rise=1
-      meas tran zero_lo find v(xpath.rbl1) when v(sae)=vhalf rise=1
+      meas tran one_hi find v(xpath.rbl0) when v(sae0)=vhalf rise=1
+      meas tran one_lo find v(xpath.rblb0) when v(sae0)=vhalf rise=1
+      meas tran zero_hi find v(xpath.rblb1) when v(sae0)=vhalf rise=1
+      meas tran zero_lo find v(xpath.rbl1) when v(sae0)=vhalf rise=1
       let runs = runs + 1
       let run_split = one_hi - one_lo
       if zero_hi - zero_lo lt run_split

@@ -11,16 +11,16 @@
 
 .control
 set num_threads=1
-save pchb sae xpath.rbl0 xpath.rblb0 xpath.rbl1 xpath.rblb1
+save pchb sae0 xpath.rbl0 xpath.rblb0 xpath.rbl1 xpath.rblb1
 alterparam mode = 0
 alterparam rsign = $&single_sign_c
 alterparam rdelay = $&single_edge_c
 reset
 run
-meas tran one_hi find v(xpath.rbl0) when v(sae)=vhalf rise=1
-meas tran one_lo find v(xpath.rblb0) when v(sae)=vhalf rise=1
-meas tran zero_hi find v(xpath.rblb1) when v(sae)=vhalf rise=1
-meas tran zero_lo find v(xpath.rbl1) when v(sae)=vhalf rise=1
+meas tran one_hi find v(xpath.rbl0) when v(sae0)=vhalf rise=1
+meas tran one_lo find v(xpath.rblb0) when v(sae0)=vhalf rise=1
+meas tran zero_hi find v(xpath.rblb1) when v(sae0)=vhalf rise=1
+meas tran zero_lo find v(xpath.rbl1) when v(sae0)=vhalf rise=1
 let single_split = one_hi - one_lo
 if zero_hi - zero_lo lt single_split
   let single_split = zero_hi - zero_lo

@@ -29,12 +29,13 @@ set_input_delay {*}$outside -min 0.0 $rename_inputs
 set_input_delay {*}$outside -max 3.0 [get_ports rst_n]
 set_input_delay {*}$outside -min 0.0 [get_ports rst_n]
 
-# Every slice input must be valid from 0.3 ns before its capturing edge until
-# that edge. WE is captured at the falling edge.
+# The slice's read-side inputs must be valid from 0.3 ns before CLK rises until
+# that edge. WE is not captured: it must be valid from 0.3 ns before CLK falls
+# until 0.25 ns before the next rising edge, when the write pulse has ended.
 set_output_delay {*}$outside -max 0.3 $rise_outputs
 set_output_delay {*}$outside -min 0.0 $rise_outputs
 set_output_delay {*}$outside -clock_fall -max 0.3 $fall_outputs
-set_output_delay {*}$outside -clock_fall -min 0.0 $fall_outputs
+set_output_delay {*}$outside -min 0.25 -add_delay $fall_outputs
 
 # The rename stage gives no window of its own, so its replies are held to the
 # slice's.

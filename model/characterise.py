@@ -36,12 +36,15 @@ def main():
     folder = run["folder"]
     started = time.process_time()
 
-    # block benches, then the transistor read
+    # block benches, the front bench first because the others replay its edges, then the
+    # transistor read, whose worst read in each mode is the reference
     benches = {}
     for name, keys in model.BENCH_KEYS.items():
-        benches[name] = spice.run_deck(name, folder, expect=keys)
+        parameters = model.bench_parameters(name, benches.get("front", {}))
+        benches[name] = spice.run_deck(name, folder, expect=keys, parameters=parameters)
     reference = spice.run_deck("read", folder, text=spice.read_deck_text(),
-                               expect=model.READ_KEYS + ["read_errors"])
+                               expect=model.READ_KEYS + ["read_errors"],
+                               worst={"access_fast_ns": max, "access_robust_ns": max})
     if benches["column"]["column_hold_errors"] != 0:
         raise spice.SimulationError("column bench: RD lost its value in a hold cycle")
     if reference["read_errors"] != 0:
@@ -71,7 +74,6 @@ def main():
     for block, value in blocks.items():
         say(f"energy_{block}_pj", value)
     say("energy_pj", sum(blocks.values()))
-    say("energy_half_activity_pj", model.energy_pj(benches, activity=0.5))
 
     # sense errors at the worst ripple phase
     errors = model.sense_errors(benches, run["corner"], run["vdd"])

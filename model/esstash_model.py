@@ -13,12 +13,14 @@ BITS = 6
 READ_PORTS = 6
 WRITE_PORTS = 2
 CHECKPOINTS = 4
-RISING_REGISTERS = 39
-FALLING_REGISTERS = 22
+LATCHES = 39
 
-# Registers that can take new data in the energy cycle are the read and write addresses and
-# the write data. One ALLOC bit always changes, and RE, WE, MODE and RESTORE keep their values.
-DATA_REGISTERS = READ_PORTS * 4 + WRITE_PORTS * 4 + WRITE_PORTS * BITS
+# Every data input toggles in the energy cycle: the 24 read-address latches and the ALLOC
+# latch of the checkpoint allocated each count the mean of a rising and a falling input.
+# RE, MODE, RESTORE and the other ALLOC latches hold. WA and WD are not captured; their
+# pins switch the write decoders' address inverters and the write drivers' data inverters,
+# which the write bench counts.
+TOGGLING_LATCHES = READ_PORTS * 4 + 1
 
 # Controller size is an estimate: about 80 kit cells, of which the checkpoint valid bits,
 # the age matrix and the registered write enables make 20 flip-flops. A quarter of its
@@ -41,21 +43,23 @@ RIPPLE_EDGE_NS = 0.2
 RIPPLE_STEP_NS = 0.1
 
 MODES = ("fast", "robust")
-STAGES = ("register", "decode", "bitline", "sense", "output")
+STAGES = ("enable", "decode", "bitline", "sense", "output")
 
 FRONT_KEYS = [
-    "front_reg_rise_ns", "front_reg_fall_ns",
-    "front_wl_fast_ns", "front_sae_fast_ns", "front_wl_robust_ns", "front_sae_robust_ns",
-    "front_clock_pj", "front_reg4_pj", "front_reg_idle_pj", "front_timing_pj", "front_decoder_pj",
+    "front_wlen_fast_ns", "front_wl_fast_ns", "front_sae_fast_ns",
+    "front_wlen_robust_ns", "front_wl_robust_ns", "front_sae_robust_ns",
+    "front_wlen_width_ns", "front_sae_after_wlen_ns", "front_pchb_end_after_wlen_ns",
+    "front_wwen_delay_ns", "front_wwen_width_ns",
+    "front_clock_pj", "front_latch_toggle_pj", "front_latch_hold_pj", "front_timing_pj",
+    "front_decoder_pj",
 ]
 COLUMN_KEYS = [
     f"column_{quantity}_{data}_{timing}_{unit}"
     for quantity, unit in (("dev", "ns"), ("split", "mv"), ("sense", "ns"), ("out", "ns"))
     for data in ("one", "zero") for timing in ("early", "late")
-] + ["column_precharge_pj", "column_sense_loaded_pj", "column_sense_open_pj",
-      "column_precharge_hold_pj", "column_sense_loaded_hold_pj", "column_sense_open_hold_pj",
-      "column_hold_errors"]
-WRITE_KEYS = ["write_one_ns", "write_zero_ns", "write_driver_pj", "write_cell_pj", "write_decoder_pj"]
+] + ["column_precharge_pj", "column_sense_loaded_pj", "column_sense_open_pj", "column_hold_errors"]
+WRITE_KEYS = ["write_one_ns", "write_zero_ns", "write_driver_pj", "write_enable_pj", "write_cell_pj",
+              "write_decoder_pj"]
 CHECKPOINT_KEYS = ["checkpoint_line_ns", "checkpoint_copy_ns",
                    "checkpoint_flip_driver_pj", "checkpoint_flip_cells_pj"]
 CONTROLLER_KEYS = ["controller_flop_toggle_pj", "controller_flop_hold_pj", "controller_gate_toggle_pj"]
@@ -65,6 +69,25 @@ BENCH_KEYS = {
     "front": FRONT_KEYS, "column": COLUMN_KEYS, "write": WRITE_KEYS,
     "checkpoint": CHECKPOINT_KEYS, "controller": CONTROLLER_KEYS, "noise": NOISE_KEYS,
 }
+
+# The column and write benches replay the timing block's edges at the corner, as the
+# front bench measured them (deck parameter: front figure, in ns).
+BENCH_PARAMETERS = {
+    "column": {"wlen_width": "front_wlen_width_ns", "sae_delay": "front_sae_after_wlen_ns",
+               "pchb_end": "front_pchb_end_after_wlen_ns"},
+    "write": {"wwen_delay": "front_wwen_delay_ns", "wwen_width": "front_wwen_width_ns"},
+}
+
+
+def bench_parameters(name, front):
+    """Deck parameters (in seconds) of a bench, from the front bench's figures."""
+    result = {}
+    for parameter, key in BENCH_PARAMETERS.get(name, {}).items():
+        value = front[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise CharacterisationError(f"front bench gave {key} = {value!r}, not a time")
+        result[parameter] = value * 1e-9
+    return result
 
 
 class CharacterisationError(ValueError):
@@ -171,7 +194,7 @@ def split_at(figures, development_ns):
 def read_stages(benches, mode):
     """Stage delays (ns) of one read from the CLK pin to RD, and the split at SAE (mV)."""
     front, column = benches["front"], benches["column"]
-    register = worst_delay(front["front_reg_rise_ns"], front["front_reg_fall_ns"])
+    enable = front[f"front_wlen_{mode}_ns"]
     wordline = front[f"front_wl_{mode}_ns"]
     sae = front[f"front_sae_{mode}_ns"]
     split = split_at(column, sae - wordline)
@@ -179,8 +202,8 @@ def read_stages(benches, mode):
     senses = column_points(column, "sense")
     outputs = column_points(column, "out")
     return {
-        "register": register,
-        "decode": wordline - register,
+        "enable": enable,
+        "decode": wordline - enable,
         "bitline": sae - wordline,
         "sense": regeneration(split, splits[0], senses[0], splits[1], senses[1]),
         "output": regeneration(split, splits[0], outputs[0], splits[1], outputs[1]),
@@ -207,41 +230,31 @@ def read_error(benches, reference):
 
 # energy of one fast cycle: six reads of six bits, two writes of six bits, one allocate
 
-def energy_blocks(benches, activity=1.0):
-    """Block energies (pJ) when a share `activity` of the RDs and data registers change."""
+def energy_blocks(benches):
+    """Block energies (pJ) of one fast cycle with every data input and every RD toggling."""
     front, column = benches["front"], benches["column"]
     write, checkpoint, controller = benches["write"], benches["checkpoint"], benches["controller"]
     reads = READ_PORTS * BITS
-
-    def mixed(change, hold):
-        return activity * change + (1 - activity) * hold
-
-    sense = mixed(column["column_sense_open_pj"], column["column_sense_open_hold_pj"])
-    loaded = mixed(column["column_sense_loaded_pj"], column["column_sense_loaded_hold_pj"])
-    register_change = front["front_reg4_pj"] / 4
-    register_clock = front["front_reg_idle_pj"] / (RISING_REGISTERS + FALLING_REGISTERS - 4)
-    changing = activity * DATA_REGISTERS + 1
-    registers = RISING_REGISTERS + FALLING_REGISTERS
     flops = CONTROLLER_ACTIVITY * controller["controller_flop_toggle_pj"] + \
         (1 - CONTROLLER_ACTIVITY) * controller["controller_flop_hold_pj"]
     return {
-        "read_bitlines": reads * mixed(column["column_precharge_pj"], column["column_precharge_hold_pj"]),
-        "sense_amplifiers": reads * sense,
-        "rd_loads": reads * (loaded - sense),
+        "capture_clock": front["front_clock_pj"] + TOGGLING_LATCHES * front["front_latch_toggle_pj"]
+        + (LATCHES - TOGGLING_LATCHES) * front["front_latch_hold_pj"],
+        "read_bitlines": reads * column["column_precharge_pj"],
+        "sense_amplifiers": reads * column["column_sense_open_pj"],
+        "rd_loads": reads * (column["column_sense_loaded_pj"] - column["column_sense_open_pj"]),
         "read_decoders": READ_PORTS * front["front_decoder_pj"],
         "writes": WRITE_PORTS * (BITS * (write["write_driver_pj"] + write["write_cell_pj"])
-                                 + write["write_decoder_pj"]),
+                                 + write["write_decoder_pj"] + write["write_enable_pj"]),
         "allocate": 2 * (checkpoint["checkpoint_flip_driver_pj"] + checkpoint["checkpoint_flip_cells_pj"]),
-        "registers_clock": front["front_clock_pj"] + changing * register_change
-        + (registers - changing) * register_clock,
         "timing": front["front_timing_pj"],
         "controller": CONTROLLER_FLOPS * flops
         + CONTROLLER_GATES * CONTROLLER_ACTIVITY * controller["controller_gate_toggle_pj"],
     }
 
 
-def energy_pj(benches, activity=1.0):
-    return sum(energy_blocks(benches, activity).values())
+def energy_pj(benches):
+    return sum(energy_blocks(benches).values())
 
 
 # sense errors under ripple

@@ -46,21 +46,33 @@ def deck_names():
 
 
 def parse_figures(log):
+    """Every value printed under each name, in order: {name: [values]}."""
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
         if match:
             try:
-                figures[match.group(1)] = float(match.group(2))
+                figures.setdefault(match.group(1), []).append(float(match.group(2)))
             except ValueError:
                 continue
     return figures
 
 
-def run_deck(name, folder, text=None, expect=()):
+def with_parameters(text, parameters):
+    """The deck with a .param line for each parameter after its title line."""
+    if not parameters:
+        return text
+    lines = text.split("\n")
+    values = " ".join(f"{name}={value:.6g}" for name, value in sorted(parameters.items()))
+    return "\n".join(lines[:1] + [f".param {values}"] + lines[1:])
+
+
+def run_deck(name, folder, text=None, expect=(), parameters=None, worst=None):
     """Run a deck of model/benches (or the text given) in folder and return its figures.
 
     Every name in expect must come back as a finite number, or the run counts as failed.
+    A name printed more than once takes its last value, or the value that worst (a
+    mapping of names to max or min) picks.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -68,7 +80,7 @@ def run_deck(name, folder, text=None, expect=()):
     if text is None:
         text = (BENCHES / f"{name}.sp").read_text()
     deck = folder / f"{name}.sp"
-    deck.write_text(expand(text, deck_names()))
+    deck.write_text(expand(with_parameters(text, parameters), deck_names()))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                             capture_output=True, text=True)
@@ -79,7 +91,9 @@ def run_deck(name, folder, text=None, expect=()):
     for pattern in ("Error:", "error:", "Timestep too small", "doAnalyses", "simulation(s) aborted"):
         if pattern in log:
             raise SimulationError(f"{name}: '{pattern}' in {folder / name}.log")
-    figures = parse_figures(log)
+    pick = worst or {}
+    figures = {key: pick.get(key, lambda values: values[-1])(values)
+               for key, values in parse_figures(log).items()}
     missing = [key for key in expect if key not in figures or figures[key] != figures[key]
                or abs(figures[key]) == float("inf")]
     if missing:

@@ -1,8 +1,9 @@
 * Esstash model stage bench: allocate into checkpoint 0 of one half comb
 
 * One ckpt_driver drives its half comb of 48 cells (one full, 47 lumped with m) through
-* the spine's wire. The main cells hold 1 and checkpoint 0 holds 0, so the allocate
-* at 9 ns flips all of them. The allocate at 15 ns copies the same data and flips none.
+* the spine's wire, gated by CKEN. The main cells hold 1 and checkpoint 0 holds 0, so the
+* allocate at 9 ns flips all of them. The allocate at 15 ns copies the same data and flips
+* none.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -17,18 +18,16 @@ Vdrv VDDDRV 0 {vdd}
 Vckpt VDDCKPT 0 {vdd}
 Vcell VDDCELL 0 {vdd}
 
-* CLK high and CKEN pulses at 9 and 15 ns, AI[0] registered high for both
-Vsclk s_clk 0 PWL(0 0 9n 0 9.05n {vdd} 12n {vdd} 12.05n 0 15n 0 15.05n {vdd} 18n {vdd} 18.05n 0)
-Vscken s_cken 0 PWL(0 0 9.3n 0 9.35n {vdd} 10.3n {vdd} 10.35n 0 15.3n 0 15.35n {vdd} 16.3n {vdd} 16.35n 0)
+* CKEN, the gating clock from the timing block, high from 9.3 to 12 ns and 15.3 to 18 ns;
+* AI[0] latched high for both
+Vscken s_cken 0 PWL(0 0 9.3n 0 9.35n {vdd} 12n {vdd} 12.05n 0 15.3n 0 15.35n {vdd} 18n {vdd} 18.05n 0)
 Vsai s_ai 0 PWL(0 0 8.8n 0 8.85n {vdd})
-Rclk s_clk m_clk 50
-Xbclk CLKR m_clk VDDDRV 0 sg13g2_buf_4
 Rcken s_cken m_cken 50
 Xbcken CKEN m_cken VDDDRV 0 sg13g2_buf_4
 Rai s_ai m_ai 50
 Xbai AI0 m_ai VDDDRV 0 sg13g2_buf_1
 
-Xdriver 0 0 0 AI0 0 0 0 0 CKEN CLKR AL3 AL2 AL1 AL0 RS3 RS2 RS1 RS0 RESTORING VDDCKPT 0 ckpt_driver
+Xdriver 0 0 0 AI0 0 0 0 0 CKEN AL3 AL2 AL1 AL0 RS3 RS2 RS1 RS0 RESTORING RESTORING_LOW VDDCKPT 0 ckpt_driver
 XCAL3 AL3 0 cparasitic C=18f
 XCAL2 AL2 0 cparasitic C=18f
 XCAL1 AL1 0 cparasitic C=18f

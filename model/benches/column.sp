@@ -1,10 +1,11 @@
 * Esstash model stage bench: read bitlines, precharge, sense amplifier and RD
 
-* Port 0 of two columns reads entry 15 (holding 1) and entry 14 (holding 0) in turn,
-* first with SAE early and then late, so the sense delay is known at two splits. Column A
-* drives a core flip-flop and 10 fF from RD, column B drives nothing, and the difference
-* of their supplies is the RD load's energy. SAE and PCHB come from kit buffers through
-* 50 ohm and carry the other 34 sense amplifiers and precharges.
+* Port 0 of two columns reads entry 15 (holding 1) and entry 0 (holding 0) in turn,
+* first with SAE early and then 0.25 ns late, so the sense delay is known at two splits.
+* Column A drives a core flip-flop and 10 fF from RD, column B drives nothing, and the
+* difference of their supplies is the RD load's energy. SAE and PCHB come from kit
+* buffers through 50 ohm; SAE carries the port's other four sense amplifiers and PCHB the
+* other 34 precharges. The sense amplifiers' enable is tied on, as in the slice.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -24,24 +25,23 @@ Vsaa VDDSAA 0 {vdd}
 Vsab VDDSAB 0 {vdd}
 Vload VDDLOAD 0 {vdd}
 
-* cycles start every 6 ns from 3 ns: entry 14, 15, 14 with SAE early, then 15, 14 late,
-* then 14, 15, 15 early, so RD holds 0, changes and holds 1
+* cycles start every 6 ns from 3 ns: entry 0, 15, 0 with SAE early, then 15, 0 late, then
+* 0, 15, 15 early, so RD holds 0, changes and holds 1. The precharge, wordline enable and
+* sense enable follow the timing block at the corner: the deck is run with the front
+* bench's WLEN pulse width (wlen_width), SAE after WLEN (sae_delay) and the precharge's
+* restart after WLEN (pchb_end), so the bitlines swing as far as they do in the slice.
 Vsaddr s_addr 0 PWL(0 0 8.5n 0 8.55n {vdd} 14.5n {vdd} 14.55n 0 20.5n 0 20.55n {vdd} 26.5n
 + {vdd} 26.55n 0 38.5n 0 38.55n {vdd})
-Vspchb s_pchb 0 PWL(0 0 3.3n 0 3.35n {vdd} 4.25n {vdd} 4.3n 0 9.3n 0 9.35n {vdd} 10.25n {vdd}
-+ 10.3n 0 15.3n 0 15.35n {vdd} 16.25n {vdd} 16.3n 0 21.3n 0 21.35n {vdd} 22.5n {vdd} 22.55n 0
-+ 27.3n 0 27.35n {vdd} 28.5n {vdd} 28.55n 0 33.3n 0 33.35n {vdd} 34.25n {vdd} 34.3n 0 39.3n 0
-+ 39.35n {vdd} 40.25n {vdd} 40.3n 0 45.3n 0 45.35n {vdd} 46.25n {vdd} 46.3n 0)
-* In the early-SAE cycles WLEN falls 0.22 ns after SAE, as the timing block's does at tt, so
-* the bitlines go on discharging after sense enable as they do in the slice.
-Vswlen s_wlen 0 PWL(0 0 3.6n 0 3.65n {vdd} 4.17n {vdd} 4.22n 0 9.6n 0 9.65n {vdd} 10.17n {vdd} 10.22n
-+ 0 15.6n 0 15.65n {vdd} 16.17n {vdd} 16.22n 0 21.6n 0 21.65n {vdd} 22.2n {vdd} 22.25n 0 27.6n 0
-+ 27.65n {vdd} 28.2n {vdd} 28.25n 0 33.6n 0 33.65n {vdd} 34.17n {vdd} 34.22n 0 39.6n 0 39.65n
-+ {vdd} 40.17n {vdd} 40.22n 0 45.6n 0 45.65n {vdd} 46.17n {vdd} 46.22n 0)
-Vssae s_sae 0 PWL(0 0 3.9n 0 3.95n {vdd} 6n {vdd} 6.05n 0 9.9n 0 9.95n {vdd} 12n {vdd} 12.05n 0
-+ 15.9n 0 15.95n {vdd} 18n {vdd} 18.05n 0 22.15n 0 22.2n {vdd} 24n {vdd} 24.05n 0 28.15n 0
-+ 28.2n {vdd} 30n {vdd} 30.05n 0 33.9n 0 33.95n {vdd} 36n {vdd} 36.05n 0 39.9n 0 39.95n {vdd}
-+ 42n {vdd} 42.05n 0 45.9n 0 45.95n {vdd} 48n {vdd} 48.05n 0)
+Vspchb s_pchb 0 PULSE(0 {vdd} 3.3n 50p 50p {0.3n + pchb_end} 6n)
+Vswlen s_wlen 0 PULSE(0 {vdd} 3.6n 50p 50p {wlen_width} 6n)
+Vssae s_sae 0 PWL(0 0 {3.6n+sae_delay} 0 {3.65n+sae_delay} {vdd} 6n {vdd} 6.05n 0
++ {9.6n+sae_delay} 0 {9.65n+sae_delay} {vdd} 12n {vdd} 12.05n 0
++ {15.6n+sae_delay} 0 {15.65n+sae_delay} {vdd} 18n {vdd} 18.05n 0
++ {21.85n+sae_delay} 0 {21.9n+sae_delay} {vdd} 24n {vdd} 24.05n 0
++ {27.85n+sae_delay} 0 {27.9n+sae_delay} {vdd} 30n {vdd} 30.05n 0
++ {33.6n+sae_delay} 0 {33.65n+sae_delay} {vdd} 36n {vdd} 36.05n 0
++ {39.6n+sae_delay} 0 {39.65n+sae_delay} {vdd} 42n {vdd} 42.05n 0
++ {45.6n+sae_delay} 0 {45.65n+sae_delay} {vdd} 48n {vdd} 48.05n 0)
 Raddr s_addr m_addr 50
 Xbaddr ADDR m_addr VDDDRV 0 sg13g2_buf_4
 Xbaddrb ADDRB m_addr VDDDRV 0 sg13g2_inv_4
@@ -53,41 +53,41 @@ Rsae s_sae m_sae 50
 Xbsae SAE m_sae VDDDRV 0 sg13g2_buf_16
 Ren m_en VDDDRV 50
 Xben EN m_en VDDDRV 0 sg13g2_buf_1
-XCSAE SAE 0 cparasitic C=80f
+XCSAE SAE 0 cparasitic C=20f
 XCPCHB PCHB 0 cparasitic C=80f
-Xsaload VDDLOAD VDDLOAD SAE 0 IDLERD VDDLOAD 0 sense_amp m=34
+Xsaload VDDLOAD VDDLOAD SAE 0 IDLERD VDDLOAD 0 sense_amp m=4
 Xpcload VDDLOAD VDDLOAD PCHB VDDLOAD precharge m=34
 
-* decoder of port 0: address 15 when ADDR is high, 14 when low
-Xdec VDDDRV VDDDRV VDDDRV ADDR EN WLEN
+* decoder of port 0: address 15 when ADDR is high, 0 when low
+Xdec ADDR ADDR ADDR ADDR EN WLEN
 + WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 VDDDEC 0 row_decoder
 Xrow15 0 0 0 0 0 WL15 0 0 0 esstash_row_load cells=4
-Xrow14 0 0 0 0 0 WL14 0 0 0 esstash_row_load cells=4
+Xrow0 0 0 0 0 0 WL0 0 0 0 esstash_row_load cells=4
 
 * column A, with its RD load
 Xa15 0 0 0 0 0 WL15 0 0 VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLA VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLBA
 + VDDCELL VDDCELL VDDCELL VDDCELL 0 0 0 0 0 0 0 0 VDDCELL 0 rat_bit
-Xa14 0 0 0 0 0 WL14 0 0 VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLA VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLBA
+Xa0 0 0 0 0 0 WL0 0 0 VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLA VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLBA
 + VDDCELL VDDCELL VDDCELL VDDCELL 0 0 0 0 0 0 0 0 VDDCELL 0 rat_bit
 Xacolumn VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLA VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLBA
 + VDDCELL VDDCELL VDDCELL VDDCELL 0 esstash_column_load cells=14
 Xapre RBLA RBLBA PCHB VDDPREA precharge
-Xasa RBLA RBLBA SAE EN RDA VDDSAA 0 sense_amp
+Xasa RBLA RBLBA SAE VDDSAA RDA VDDSAA 0 sense_amp
 Xaff FFQ 0 RDA VDDLOAD VDDLOAD 0 sg13g2_dfrbpq_1
 XCRDA RDA 0 cparasitic C=10f
 
 * column B, RD open
 Xb15 0 0 0 0 0 WL15 0 0 VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLB VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLBB
 + VDDCELL VDDCELL VDDCELL VDDCELL 0 0 0 0 0 0 0 0 VDDCELL 0 rat_bit
-Xb14 0 0 0 0 0 WL14 0 0 VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLB VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLBB
+Xb0 0 0 0 0 0 WL0 0 0 VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLB VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLBB
 + VDDCELL VDDCELL VDDCELL VDDCELL 0 0 0 0 0 0 0 0 VDDCELL 0 rat_bit
 Xbcolumn VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLB VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLBB
 + VDDCELL VDDCELL VDDCELL VDDCELL 0 esstash_column_load cells=14
 Xbpre RBLB RBLBB PCHB VDDPREB precharge
-Xbsa RBLB RBLBB SAE EN RDB VDDSAB 0 sense_amp
+Xbsa RBLB RBLBB SAE VDDSAB RDB VDDSAB 0 sense_amp
 
-.ic v(xa15.q)={vdd} v(xa15.qb)=0 v(xa14.q)=0 v(xa14.qb)={vdd}
-+ v(xb15.q)={vdd} v(xb15.qb)=0 v(xb14.q)=0 v(xb14.qb)={vdd}
+.ic v(xa15.q)={vdd} v(xa15.qb)=0 v(xa0.q)=0 v(xa0.qb)={vdd}
++ v(xb15.q)={vdd} v(xb15.qb)=0 v(xb0.q)=0 v(xb0.qb)={vdd}
 .tran 20p 51n
 
 .control
@@ -96,9 +96,9 @@ run
 
 * wordline and SAE of each measured cycle
 meas tran wl1 when v(wl15)=vhalf rise=1 from=9n
-meas tran wl2 when v(wl14)=vhalf rise=1 from=15n
+meas tran wl2 when v(wl0)=vhalf rise=1 from=15n
 meas tran wl3 when v(wl15)=vhalf rise=1 from=21n
-meas tran wl4 when v(wl14)=vhalf rise=1 from=27n
+meas tran wl4 when v(wl0)=vhalf rise=1 from=27n
 meas tran sae1 when v(sae)=vhalf rise=1 from=9n
 meas tran sae2 when v(sae)=vhalf rise=1 from=15n
 meas tran sae3 when v(sae)=vhalf rise=1 from=21n
