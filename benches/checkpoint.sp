@@ -148,7 +148,7 @@ while cycle lt 10
   let expect[8] = 1 - expect_c2[cycle]
   let expect[9] = 1 - expect_c3[cycle]
   let wrong = expect * (sample lt vhigh) + (1 - expect) * (sample gt vlow)
-  let checkpoint_errors = checkpoint_errors + mean(wrong) * length(wrong)
+  let checkpoint_errors = checkpoint_errors + floor(mean(wrong) * length(wrong) + 0.5)
   let cycle = cycle + 1
 end
 

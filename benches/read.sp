@@ -155,8 +155,8 @@ while cycle lt 11
   let read_errors = read_errors + rd1_after[cycle] * (rd1_end lt vhigh) + (1 - rd1_after[cycle]) * (rd1_end gt vlow)
   if cycle gt 1
     let inside = (step_time gt edges[cycle]) * (step_time le edges[cycle + 1])
-    let rd0_count = mean(rd0_steps * inside) * length(inside)
-    let rd1_count = mean(rd1_steps * inside) * length(inside)
+    let rd0_count = floor(mean(rd0_steps * inside) * length(inside) + 0.5)
+    let rd1_count = floor(mean(rd1_steps * inside) * length(inside) + 0.5)
     let read_errors = read_errors + abs(rd0_count - abs(rd0_after[cycle] - rd0_after[cycle - 1]))
     let read_errors = read_errors + abs(rd1_count - abs(rd1_after[cycle] - rd1_after[cycle - 1]))
   end
@@ -180,6 +180,7 @@ compose reads values 2 3 5 6 7 8 9
 compose fast values 1 1 1 1 0 0 0
 let split_sae_fast = 1
 let sense_high_line = 200
+let sense_high_line_robust = 200
 let swing_fast = 0
 let index = 0
 while index lt 7
@@ -207,7 +208,9 @@ while index lt 7
   let split = rd0_after[cycle] * (bl - blb) + (1 - rd0_after[cycle]) * (blb - bl)
 
 * the high bitline from sense enable to the start of the precharge (PCHB through 90 % of
-* VDD), as a share of VDD; the equaliser's dip after that is not the latch's kickback
+* VDD), as a share of VDD; the equaliser's dip after that is not the latch's kickback. In
+* a robust read the neighbouring ports' falling bitlines also pull it, so robust reads
+* are printed apart.
   meas tran precharge when v(pchb)=v90 fall=1 from=$&sense
   if rd0_after[cycle] = 1
     meas tran high min v(xpath.rbl0) from=$&sense to=$&precharge
@@ -216,10 +219,12 @@ while index lt 7
     meas tran high min v(xpath.rblb0) from=$&sense to=$&precharge
     meas tran low min v(xpath.rbl0) from=$&edge to=$&next
   end
-  let sense_high_line = min(sense_high_line, 100 * high / vsupply)
   if fast[index] = 1
+    let sense_high_line = min(sense_high_line, 100 * high / vsupply)
     let split_sae_fast = min(split_sae_fast, split)
     let swing_fast = max(swing_fast, vsupply - low)
+  else
+    let sense_high_line_robust = min(sense_high_line_robust, 100 * high / vsupply)
   end
   let index = index + 1
 end
@@ -229,6 +234,7 @@ if read_errors = 0
   echo "split_sae_fast_mv = $&split_sae_fast_mv"
   echo "swing_fast_v = $&swing_fast"
   echo "sense_high_line_pct = $&sense_high_line"
+  echo "sense_high_line_robust_pct = $&sense_high_line_robust"
   echo "overlap_ns = $&overlap_ns"
 end
 .endc

@@ -125,7 +125,7 @@ echo "write_errors = $&write_errors"
 * the selected wordline below 10 % of VDD before the inputs may change
 compose target values 0 15 0 15 0 15 0
 let worst = 0
-let margin = 1
+let margin = 1000
 let cycle = 1
 while cycle lt 6
   let edge = falls[cycle]

@@ -54,7 +54,7 @@ C {lab_pin.sym} 1840 90 2 0 {name=l29 sig_type=std_logic lab=NR23}
 C {lab_pin.sym} 1800 120 0 0 {name=l30 sig_type=std_logic lab=RI[3]}
 C {lab_pin.sym} 1840 150 2 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 120 2 0 {name=l32 sig_type=std_logic lab=VSS}
-T {RESTORING, shorted with the other driver onto the timing block inputs and both latches (about 60 fF); 5u sets it 0.05 ns before CLK at ss when RI settles 0.05 ns ahead} -40 380 0 0 0.25 0.25 {}
+T {RESTORING, shorted with the other driver onto the timing block inputs and both latches (about 60 fF); P 5u sets it 0.05 ns before CLK at ss when RI settles 0.05 ns ahead; N 8u clears it soon after RI falls, because the wordline enable waits for it in every cycle whose RESTORE inputs were high outside their window} -40 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MPRS_0 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 510 2 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 540 0 0 {name=l34 sig_type=std_logic lab=NR01}
@@ -65,12 +65,12 @@ C {lab_pin.sym} 280 510 2 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 540 0 0 {name=l38 sig_type=std_logic lab=NR23}
 C {lab_pin.sym} 280 570 2 0 {name=l39 sig_type=std_logic lab=RESTORING}
 C {lab_pin.sym} 280 540 2 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 540 0 0 {name=MNRS_0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 540 0 0 {name=MNRS_0 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 510 2 0 {name=l41 sig_type=std_logic lab=RESTORING}
 C {lab_pin.sym} 500 540 0 0 {name=l42 sig_type=std_logic lab=NR01}
 C {lab_pin.sym} 540 570 2 0 {name=l43 sig_type=std_logic lab=rs_n}
 C {lab_pin.sym} 540 540 2 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 540 0 0 {name=MNRS_1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 540 0 0 {name=MNRS_1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 510 2 0 {name=l45 sig_type=std_logic lab=rs_n}
 C {lab_pin.sym} 760 540 0 0 {name=l46 sig_type=std_logic lab=NR23}
 C {lab_pin.sym} 800 570 2 0 {name=l47 sig_type=std_logic lab=VSS}
