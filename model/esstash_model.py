@@ -49,7 +49,7 @@ FRONT_KEYS = [
     "front_wlen_fast_ns", "front_wl_fast_ns", "front_sae_fast_ns",
     "front_wlen_robust_ns", "front_wl_robust_ns", "front_sae_robust_ns",
     "front_wlen_width_ns", "front_sae_after_wlen_ns", "front_pchb_end_after_wlen_ns",
-    "front_wwen_delay_ns", "front_wwen_width_ns",
+    "front_sae_width_ns", "front_wwen_delay_ns", "front_wwen_width_ns",
     "front_clock_pj", "front_latch_toggle_pj", "front_latch_hold_pj", "front_timing_pj",
     "front_decoder_pj",
 ]
@@ -57,7 +57,8 @@ COLUMN_KEYS = [
     f"column_{quantity}_{data}_{timing}_{unit}"
     for quantity, unit in (("dev", "ns"), ("split", "mv"), ("sense", "ns"), ("out", "ns"))
     for data in ("one", "zero") for timing in ("early", "late")
-] + ["column_precharge_pj", "column_sense_loaded_pj", "column_sense_open_pj", "column_hold_errors"]
+] + ["column_precharge_pj", "column_bitline_pj", "column_sense_loaded_pj", "column_sense_open_pj",
+      "column_hold_errors"]
 WRITE_KEYS = ["write_one_ns", "write_zero_ns", "write_driver_pj", "write_enable_pj", "write_cell_pj",
               "write_decoder_pj"]
 CHECKPOINT_KEYS = ["checkpoint_line_ns", "checkpoint_copy_ns",
@@ -74,7 +75,7 @@ BENCH_KEYS = {
 # front bench measured them (deck parameter: front figure, in ns).
 BENCH_PARAMETERS = {
     "column": {"wlen_width": "front_wlen_width_ns", "sae_delay": "front_sae_after_wlen_ns",
-               "pchb_end": "front_pchb_end_after_wlen_ns"},
+               "sae_width": "front_sae_width_ns", "pchb_end": "front_pchb_end_after_wlen_ns"},
     "write": {"wwen_delay": "front_wwen_delay_ns", "wwen_width": "front_wwen_width_ns"},
 }
 
@@ -231,7 +232,12 @@ def read_error(benches, reference):
 # energy of one fast cycle: six reads of six bits, two writes of six bits, one allocate
 
 def energy_blocks(benches):
-    """Block energies (pJ) of one fast cycle with every data input and every RD toggling."""
+    """Block energies (pJ) of one fast cycle with every data input and every RD toggling.
+
+    A sense amplifier's latch nodes recharge from its bitlines through the isolation
+    devices, so what a column's precharge draws beyond a bare column's is the sense
+    amplifier's, not the bitlines'.
+    """
     front, column = benches["front"], benches["column"]
     write, checkpoint, controller = benches["write"], benches["checkpoint"], benches["controller"]
     reads = READ_PORTS * BITS
@@ -240,8 +246,9 @@ def energy_blocks(benches):
     return {
         "capture_clock": front["front_clock_pj"] + TOGGLING_LATCHES * front["front_latch_toggle_pj"]
         + (LATCHES - TOGGLING_LATCHES) * front["front_latch_hold_pj"],
-        "read_bitlines": reads * column["column_precharge_pj"],
-        "sense_amplifiers": reads * column["column_sense_open_pj"],
+        "read_bitlines": reads * column["column_bitline_pj"],
+        "sense_amplifiers": reads * (column["column_sense_open_pj"] + column["column_precharge_pj"]
+                                     - column["column_bitline_pj"]),
         "rd_loads": reads * (column["column_sense_loaded_pj"] - column["column_sense_open_pj"]),
         "read_decoders": READ_PORTS * front["front_decoder_pj"],
         "writes": WRITE_PORTS * (BITS * (write["write_driver_pj"] + write["write_cell_pj"])

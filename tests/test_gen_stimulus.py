@@ -42,20 +42,36 @@ def test_committed_files_are_reproduced(tmp_path):
 @pytest.mark.parametrize("name,bench", [("read", gen_stimulus.READ), ("write", gen_stimulus.WRITE),
                                         ("checkpoint", gen_stimulus.CHECKPOINT)])
 def test_inputs_valid_only_in_their_window(tmp_path, name, bench):
+    # read-side inputs: valid from 0.3 ns before CLK rises until that edge; write inputs:
+    # valid from 0.3 ns before CLK falls until 0.25 ns before the next rising edge
     gen_stimulus.write_vec(bench, tmp_path / "bench.vec")
     rows = load(tmp_path / "bench.vec")
     time = gen_stimulus.FIRST_EDGE
     for period, values in bench["cycles"]:
         bits = gen_stimulus.expand(values)
-        for group, edge in (("rising", time), ("falling", time + period / 2)):
+        fall = time + period / 2
+        windows = (("rising", time - 0.3e-9, time), ("falling", fall - 0.3e-9, time + period - 0.25e-9))
+        for group, start, stop in windows:
             for signal in bench[group]:
-                inside = level_at(rows, signal, edge - 0.15e-9)
-                assert inside == bits[signal], (signal, edge)
-                assert level_at(rows, signal, edge - 0.35e-9) == 1 - inside, (signal, edge)
-                assert level_at(rows, signal, edge + 0.05e-9) == 1 - inside, (signal, edge)
+                for inside in (start + 0.02e-9, (start + stop) / 2, stop - 0.02e-9):
+                    assert level_at(rows, signal, inside) == bits[signal], (signal, inside)
+                assert level_at(rows, signal, start - 0.05e-9) == 1 - bits[signal], (signal, start)
+                assert level_at(rows, signal, stop + 0.02e-9) == 1 - bits[signal], (signal, stop)
         assert level_at(rows, "clk", time + 0.1e-9) == 1
-        assert level_at(rows, "clk", time + period / 2 + 0.1e-9) == 0
+        assert level_at(rows, "clk", fall + 0.1e-9) == 0
         time += period
+
+
+def test_read_sequence_restores_then_reads_the_restored_entry():
+    cycles = [values for _, values in gen_stimulus.READ["cycles"]]
+    restores = [k for k, values in enumerate(cycles) if values["rs"] is not None]
+    assert restores == [4]
+    assert cycles[4]["re0"] == cycles[4]["re1"] == 0
+    assert cycles[5]["re0"] == 1 and cycles[5]["ra0"] == 15
+    # port 0's address switches all four bits into every read
+    for previous, values in zip(cycles, cycles[1:]):
+        if values["re0"]:
+            assert previous["ra0"] ^ values["ra0"] == 15
 
 
 def test_checkpoint_sequence_changes_the_cell_every_step():

@@ -64,12 +64,11 @@ def test_worst_of_both_orders(first, second):
 
 # read access
 
-def synthetic(reg_rise, reg_fall, sense_one, sense_zero):
+def synthetic(wlen, sense_one, sense_zero):
     figures = benches()
     figures["front"].update({
-        "front_reg_rise_ns": reg_rise, "front_reg_fall_ns": reg_fall,
-        "front_wl_fast_ns": 0.8, "front_sae_fast_ns": 1.0,
-        "front_wl_robust_ns": 0.8, "front_sae_robust_ns": 1.2,
+        "front_wlen_fast_ns": wlen, "front_wl_fast_ns": 0.8, "front_sae_fast_ns": 1.0,
+        "front_wlen_robust_ns": wlen, "front_wl_robust_ns": 0.8, "front_sae_robust_ns": 1.2,
     })
     column = figures["column"]
     for data in ("one", "zero"):
@@ -85,21 +84,23 @@ def synthetic(reg_rise, reg_fall, sense_one, sense_zero):
     return figures
 
 
-@pytest.mark.parametrize("rise, fall", [(0.3, 0.25), (0.25, 0.3)])
-def test_register_stage_takes_later_edge(rise, fall):
-    stages = model.read_stages(synthetic(rise, fall, 0.1, 0.1), "fast")
-    assert stages["register"] == pytest.approx(0.3)
+def test_enable_and_decode_stages_split_at_wlen():
+    stages = model.read_stages(synthetic(0.3, 0.1, 0.1), "fast")
+    assert stages["enable"] == pytest.approx(0.3)
     assert stages["decode"] == pytest.approx(0.5)
+    stages = model.read_stages(synthetic(0.35, 0.1, 0.1), "robust")
+    assert stages["enable"] == pytest.approx(0.35)
+    assert stages["decode"] == pytest.approx(0.45)
 
 
 @pytest.mark.parametrize("one, zero", [(0.15, 0.1), (0.1, 0.15)])
 def test_sense_stage_takes_slower_data(one, zero):
-    stages = model.read_stages(synthetic(0.3, 0.3, one, zero), "fast")
+    stages = model.read_stages(synthetic(0.3, one, zero), "fast")
     assert stages["sense"] == pytest.approx(0.15)
 
 
 def test_access_sums_stages_from_pin_to_rd():
-    figures = synthetic(0.3, 0.3, 0.1, 0.1)
+    figures = synthetic(0.3, 0.1, 0.1)
     fast = model.read_stages(figures, "fast")
     robust = model.read_stages(figures, "robust")
     assert fast["bitline"] == pytest.approx(0.2)
@@ -112,7 +113,7 @@ def test_access_sums_stages_from_pin_to_rd():
 
 
 def test_split_grows_with_development():
-    figures = synthetic(0.3, 0.3, 0.1, 0.1)["column"]
+    figures = synthetic(0.3, 0.1, 0.1)["column"]
     assert model.split_at(figures, 0.3) == pytest.approx(300)
     figures["column_split_zero_early_mv"] = 150.0
     assert model.split_at(figures, 0.2) == pytest.approx(150)
@@ -127,7 +128,7 @@ def test_error_is_absolute_percent():
 
 @pytest.mark.parametrize("fast, robust, worst", [(1.0, 1.35, "fast"), (1.15, 1.0, "robust")])
 def test_read_error_takes_worse_mode(fast, robust, worst):
-    figures = synthetic(0.3, 0.3, 0.1, 0.1)
+    figures = synthetic(0.3, 0.1, 0.1)
     reference = {"access_fast_ns": fast, "access_robust_ns": robust}
     value, errors = model.read_error(figures, reference)
     assert value == pytest.approx(errors[worst])
@@ -141,45 +142,33 @@ def test_energy_scales_block_counts():
     for bench in figures.values():
         for key in bench:
             bench[key] = 0.0
-    figures["column"]["column_precharge_pj"] = 1.0
+    figures["column"]["column_bitline_pj"] = 1.0
+    figures["column"]["column_precharge_pj"] = 1.5
     figures["column"]["column_sense_open_pj"] = 2.0
     figures["column"]["column_sense_loaded_pj"] = 2.5
     figures["front"]["front_decoder_pj"] = 1.0
     figures["write"]["write_driver_pj"] = 1.0
     figures["write"]["write_decoder_pj"] = 10.0
+    figures["write"]["write_enable_pj"] = 3.0
     figures["checkpoint"]["checkpoint_flip_driver_pj"] = 1.0
     figures["checkpoint"]["checkpoint_flip_cells_pj"] = 2.0
     figures["front"]["front_clock_pj"] = 1.0
-    figures["front"]["front_reg4_pj"] = 4.0
-    figures["front"]["front_reg_idle_pj"] = 57.0
+    figures["front"]["front_latch_toggle_pj"] = 4.0
+    figures["front"]["front_latch_hold_pj"] = 0.5
+    figures["front"]["front_timing_pj"] = 7.0
     blocks = model.energy_blocks(figures)
     assert blocks["read_bitlines"] == pytest.approx(36)
-    assert blocks["sense_amplifiers"] == pytest.approx(72)
+    # the latch nodes' recharge through the bitlines belongs to the sense amplifier
+    assert blocks["sense_amplifiers"] == pytest.approx(36 * 2.5)
     assert blocks["rd_loads"] == pytest.approx(18)
     assert blocks["read_decoders"] == pytest.approx(6)
-    assert blocks["writes"] == pytest.approx(2 * (6 + 10))
+    # one write enable gate and one decoder a port, six drivers a port
+    assert blocks["writes"] == pytest.approx(2 * (6 + 10 + 3))
     assert blocks["allocate"] == pytest.approx(6)
-    # 45 registers take new data, 16 only see the clock
-    assert blocks["registers_clock"] == pytest.approx(1 + 45 + 16)
-    assert model.energy_pj(figures) == pytest.approx(36 + 72 + 18 + 6 + 32 + 6 + 62)
-
-
-def test_energy_at_half_activity():
-    figures = benches()
-    for bench in figures.values():
-        for key in bench:
-            bench[key] = 0.0
-    figures["column"].update({"column_sense_open_pj": 3.0, "column_sense_open_hold_pj": 1.0,
-                              "column_sense_loaded_pj": 4.0, "column_sense_loaded_hold_pj": 1.0,
-                              "column_precharge_pj": 2.0, "column_precharge_hold_pj": 1.0})
-    figures["front"].update({"front_reg4_pj": 4.0, "front_reg_idle_pj": 0.0})
-    half = model.energy_blocks(figures, activity=0.5)
-    assert half["sense_amplifiers"] == pytest.approx(36 * 2.0)
-    assert half["rd_loads"] == pytest.approx(36 * 0.5)
-    assert half["read_bitlines"] == pytest.approx(36 * 1.5)
-    # half of the 44 address and data registers and the ALLOC bit
-    assert half["registers_clock"] == pytest.approx(23)
-    assert model.energy_pj(figures, activity=0.5) < model.energy_pj(figures)
+    # 24 address latches and one ALLOC latch toggle, the other 14 only see the clock
+    assert blocks["capture_clock"] == pytest.approx(1 + 25 * 4 + 14 * 0.5)
+    assert blocks["timing"] == pytest.approx(7)
+    assert model.energy_pj(figures) == pytest.approx(36 + 90 + 18 + 6 + 38 + 6 + 108 + 7)
 
 
 def test_controller_energy_estimate():
@@ -288,8 +277,34 @@ def test_expand_refuses_unknown_name():
 
 
 def test_figures_parse_and_skip_text():
-    log = "split_mv = 250.5\nnote = yes\naccess_ns = 1.2e0\n  bl1 = -3\n"
-    assert spice.parse_figures(log) == {"split_mv": 250.5, "access_ns": 1.2, "bl1": -3.0}
+    log = "split_mv = 250.5\nnote = yes\naccess_ns = 1.2e0\n  bl1 = -3\naccess_ns = 1.5\n"
+    assert spice.parse_figures(log) == {"split_mv": [250.5], "access_ns": [1.2, 1.5], "bl1": [-3.0]}
+
+
+def test_parameters_follow_the_title():
+    deck = "* title\nV1 a 0 {width}\n.end\n"
+    lines = spice.with_parameters(deck, {"width": 2.5e-10, "delay": 1e-9}).splitlines()
+    assert lines[0] == "* title"
+    assert lines[1] == ".param delay=1e-09 width=2.5e-10"
+    assert spice.with_parameters(deck, {}) == deck
+
+
+@pytest.mark.parametrize("name, parameter, key", [
+    ("column", "wlen_width", "front_wlen_width_ns"), ("column", "sae_width", "front_sae_width_ns"),
+    ("write", "wwen_width", "front_wwen_width_ns")])
+def test_bench_parameters_come_from_the_front_bench_in_seconds(name, parameter, key):
+    front = dict(benches()["front"])
+    front[key] = 0.42
+    assert model.bench_parameters(name, front)[parameter] == pytest.approx(0.42e-9)
+    assert model.bench_parameters("checkpoint", front) == {}
+
+
+@pytest.mark.parametrize("value", [0.0, -0.1, float("nan"), "0.3"])
+def test_bench_parameter_must_be_a_time(value):
+    front = dict(benches()["front"])
+    front["front_sae_width_ns"] = value
+    with pytest.raises(model.CharacterisationError):
+        model.bench_parameters("column", front)
 
 
 def test_run_without_signoff_fails(tmp_path):
@@ -309,7 +324,7 @@ def test_sense_error_table_has_every_phase_of_both_modes():
 
 @pytest.mark.parametrize("one, zero", [(150.0, 200.0), (200.0, 150.0)])
 def test_split_takes_smaller_data(one, zero):
-    figures = synthetic(0.3, 0.3, 0.1, 0.1)["column"]
+    figures = synthetic(0.3, 0.1, 0.1)["column"]
     figures["column_split_one_early_mv"] = one
     figures["column_split_zero_early_mv"] = zero
     assert model.split_at(figures, 0.2) == pytest.approx(150)
@@ -317,7 +332,7 @@ def test_split_takes_smaller_data(one, zero):
 
 @pytest.mark.parametrize("one, zero", [(0.08, 0.05), (0.05, 0.08)])
 def test_output_stage_takes_slower_data(one, zero):
-    figures = synthetic(0.3, 0.3, 0.1, 0.1)
+    figures = synthetic(0.3, 0.1, 0.1)
     for timing in ("early", "late"):
         figures["column"][f"column_out_one_{timing}_ns"] = one
         figures["column"][f"column_out_zero_{timing}_ns"] = zero
@@ -354,6 +369,23 @@ echo "half_v = $&half"
 def test_deck_figures_come_back(signoff_paths):
     figures = spice.run_deck("divider", signoff_paths / "run", text=DIVIDER, expect=["half_v"])
     assert figures["half_v"] == pytest.approx(0.6)
+
+
+TWICE = DIVIDER.replace('echo "half_v = $&half"', 'echo "half_v = $&half"\nlet less = half - 0.2\necho "half_v = $&less"')
+
+
+@pytest.mark.parametrize("pick, expected", [(None, 0.4), (max, 0.6), (min, 0.4)])
+def test_repeated_figure_takes_last_or_worst(signoff_paths, pick, expected):
+    worst = {"half_v": pick} if pick else None
+    figures = spice.run_deck("twice", signoff_paths / "run", text=TWICE, expect=["half_v"], worst=worst)
+    assert figures["half_v"] == pytest.approx(expected)
+
+
+def test_parameters_reach_the_deck(signoff_paths):
+    deck = DIVIDER.replace("R2 b 0 1k", "R2 b 0 {rlow}")
+    figures = spice.run_deck("divider", signoff_paths / "run", text=deck, expect=["half_v"],
+                             parameters={"rlow": 3e3})
+    assert figures["half_v"] == pytest.approx(0.9)
 
 
 def test_missing_measure_fails(signoff_paths):

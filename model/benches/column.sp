@@ -21,6 +21,7 @@ Vdec VDDDEC 0 {vdd}
 Vcell VDDCELL 0 {vdd}
 Vprea VDDPREA 0 {vdd}
 Vpreb VDDPREB 0 {vdd}
+Vprec VDDPREC 0 {vdd}
 Vsaa VDDSAA 0 {vdd}
 Vsab VDDSAB 0 {vdd}
 Vload VDDLOAD 0 {vdd}
@@ -28,20 +29,21 @@ Vload VDDLOAD 0 {vdd}
 * cycles start every 6 ns from 3 ns: entry 0, 15, 0 with SAE early, then 15, 0 late, then
 * 0, 15, 15 early, so RD holds 0, changes and holds 1. The precharge, wordline enable and
 * sense enable follow the timing block at the corner: the deck is run with the front
-* bench's WLEN pulse width (wlen_width), SAE after WLEN (sae_delay) and the precharge's
-* restart after WLEN (pchb_end), so the bitlines swing as far as they do in the slice.
+* bench's WLEN pulse width (wlen_width), SAE after WLEN (sae_delay), the SAE pulse width
+* (sae_width) and the precharge's restart after WLEN (pchb_end), so the bitlines swing
+* as far as they do in the slice.
 Vsaddr s_addr 0 PWL(0 0 8.5n 0 8.55n {vdd} 14.5n {vdd} 14.55n 0 20.5n 0 20.55n {vdd} 26.5n
 + {vdd} 26.55n 0 38.5n 0 38.55n {vdd})
 Vspchb s_pchb 0 PULSE(0 {vdd} 3.3n 50p 50p {0.3n + pchb_end} 6n)
 Vswlen s_wlen 0 PULSE(0 {vdd} 3.6n 50p 50p {wlen_width} 6n)
-Vssae s_sae 0 PWL(0 0 {3.6n+sae_delay} 0 {3.65n+sae_delay} {vdd} 6n {vdd} 6.05n 0
-+ {9.6n+sae_delay} 0 {9.65n+sae_delay} {vdd} 12n {vdd} 12.05n 0
-+ {15.6n+sae_delay} 0 {15.65n+sae_delay} {vdd} 18n {vdd} 18.05n 0
-+ {21.85n+sae_delay} 0 {21.9n+sae_delay} {vdd} 24n {vdd} 24.05n 0
-+ {27.85n+sae_delay} 0 {27.9n+sae_delay} {vdd} 30n {vdd} 30.05n 0
-+ {33.6n+sae_delay} 0 {33.65n+sae_delay} {vdd} 36n {vdd} 36.05n 0
-+ {39.6n+sae_delay} 0 {39.65n+sae_delay} {vdd} 42n {vdd} 42.05n 0
-+ {45.6n+sae_delay} 0 {45.65n+sae_delay} {vdd} 48n {vdd} 48.05n 0)
+Vssae s_sae 0 PWL(0 0 {3.6n+sae_delay} 0 {3.65n+sae_delay} {vdd} {3.6n+sae_delay+sae_width} {vdd} {3.65n+sae_delay+sae_width} 0
++ {9.6n+sae_delay} 0 {9.65n+sae_delay} {vdd} {9.6n+sae_delay+sae_width} {vdd} {9.65n+sae_delay+sae_width} 0
++ {15.6n+sae_delay} 0 {15.65n+sae_delay} {vdd} {15.6n+sae_delay+sae_width} {vdd} {15.65n+sae_delay+sae_width} 0
++ {21.6n+sae_delay+0.25n} 0 {21.65n+sae_delay+0.25n} {vdd} {21.6n+sae_delay+0.25n+sae_width} {vdd} {21.65n+sae_delay+0.25n+sae_width} 0
++ {27.6n+sae_delay+0.25n} 0 {27.65n+sae_delay+0.25n} {vdd} {27.6n+sae_delay+0.25n+sae_width} {vdd} {27.65n+sae_delay+0.25n+sae_width} 0
++ {33.6n+sae_delay} 0 {33.65n+sae_delay} {vdd} {33.6n+sae_delay+sae_width} {vdd} {33.65n+sae_delay+sae_width} 0
++ {39.6n+sae_delay} 0 {39.65n+sae_delay} {vdd} {39.6n+sae_delay+sae_width} {vdd} {39.65n+sae_delay+sae_width} 0
++ {45.6n+sae_delay} 0 {45.65n+sae_delay} {vdd} {45.6n+sae_delay+sae_width} {vdd} {45.65n+sae_delay+sae_width} 0)
 Raddr s_addr m_addr 50
 Xbaddr ADDR m_addr VDDDRV 0 sg13g2_buf_4
 Xbaddrb ADDRB m_addr VDDDRV 0 sg13g2_inv_4
@@ -86,8 +88,20 @@ Xbcolumn VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLB VDDCELL VDDCELL VDDCELL VD
 Xbpre RBLB RBLBB PCHB VDDPREB precharge
 Xbsa RBLB RBLBB SAE VDDSAB RDB VDDSAB 0 sense_amp
 
+* column C, bitlines and precharge alone: its precharge supply is the bitlines' own share,
+* and what column A's precharge supply draws beyond it recharges the sense amplifier's latch
+* nodes through the isolation devices
+Xc15 0 0 0 0 0 WL15 0 0 VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLC VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLBC
++ VDDCELL VDDCELL VDDCELL VDDCELL 0 0 0 0 0 0 0 0 VDDCELL 0 rat_bit
+Xc0 0 0 0 0 0 WL0 0 0 VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLC VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLBC
++ VDDCELL VDDCELL VDDCELL VDDCELL 0 0 0 0 0 0 0 0 VDDCELL 0 rat_bit
+Xccolumn VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLC VDDCELL VDDCELL VDDCELL VDDCELL VDDCELL RBLBC
++ VDDCELL VDDCELL VDDCELL VDDCELL 0 esstash_column_load cells=14
+Xcpre RBLC RBLBC PCHB VDDPREC precharge
+
 .ic v(xa15.q)={vdd} v(xa15.qb)=0 v(xa0.q)=0 v(xa0.qb)={vdd}
 + v(xb15.q)={vdd} v(xb15.qb)=0 v(xb0.q)=0 v(xb0.qb)={vdd}
++ v(xc15.q)={vdd} v(xc15.qb)=0 v(xc0.q)=0 v(xc0.qb)={vdd}
 .tran 20p 51n
 
 .control
@@ -127,6 +141,7 @@ meas tran rdb2 when v(rdb)=vhalf fall=1 from=$&sae2
 
 * charge of the two early cycles, one rising and one falling RD
 meas tran q_prea integ i(vprea) from=9n to=21n
+meas tran q_prec integ i(vprec) from=9n to=21n
 meas tran q_saa integ i(vsaa) from=9n to=21n
 meas tran q_sab integ i(vsab) from=9n to=21n
 meas tran q_dec integ i(vdec) from=9n to=21n
@@ -162,6 +177,7 @@ let out2 = (rd2 - latch2) * ns
 let out3 = (rd3 - latch3) * ns
 let out4 = (rd4 - latch4) * ns
 let e_pre = q_prea * pj
+let e_bare = q_prec * pj
 let e_saa = q_saa * pj
 let e_sab = q_sab * pj
 let e_dec = q_dec * pj
@@ -193,6 +209,7 @@ echo "column_out_zero_early_ns = $&out2"
 echo "column_out_one_late_ns = $&out3"
 echo "column_out_zero_late_ns = $&out4"
 echo "column_precharge_pj = $&e_pre"
+echo "column_bitline_pj = $&e_bare"
 echo "column_sense_loaded_pj = $&e_saa"
 echo "column_sense_open_pj = $&e_sab"
 echo "column_decoder_pj = $&e_dec"

@@ -96,6 +96,7 @@ meas tran wlen_one when v(wlen)=vhalf rise=1 from=$&edge_one
 meas tran wlen_end_one when v(wlen)=vhalf fall=1 from=$&wlen_one
 meas tran wl_one when v(wl15)=vhalf rise=1 from=$&edge_one
 meas tran sae_one when v(sae0)=vhalf rise=1 from=$&edge_one
+meas tran sae_end_one when v(sae0)=vhalf fall=1 from=$&sae_one
 meas tran pchb_end_one when v(pchb)=vhalf fall=1 from=$&sae_one
 meas tran wlen_zero when v(wlen)=vhalf rise=1 from=$&edge_zero
 meas tran wl_zero when v(wl0)=vhalf rise=1 from=$&edge_zero
@@ -132,6 +133,7 @@ let sae_r = ns * max(sae_robust_one - edge_robust_one, sae_robust_zero - edge_ro
 let wlen_width = ns * (wlen_end_one - wlen_one)
 let sae_after_wlen = ns * (sae_one - wlen_one)
 let pchb_end_after_wlen = ns * (pchb_end_one - wlen_one)
+let sae_width = ns * (sae_end_one - sae_one)
 let wwen_delay = ns * (wwen_start - fall_one)
 let wwen_width = ns * (wwen_end - wwen_start)
 let e_clk = q_clk * pj
@@ -148,6 +150,7 @@ echo "front_sae_robust_ns = $&sae_r"
 echo "front_wlen_width_ns = $&wlen_width"
 echo "front_sae_after_wlen_ns = $&sae_after_wlen"
 echo "front_pchb_end_after_wlen_ns = $&pchb_end_after_wlen"
+echo "front_sae_width_ns = $&sae_width"
 echo "front_wwen_delay_ns = $&wwen_delay"
 echo "front_wwen_width_ns = $&wwen_width"
 echo "front_clock_pj = $&e_clk"
