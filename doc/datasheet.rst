@@ -18,22 +18,27 @@ the end names the source and the run of each figure.
 Operation
 ---------
 
-The rising edge of CLK captures the read, checkpoint and mode inputs. In the high phase
-the reads run and, when ALLOC is set, the map as it stands is copied into one checkpoint.
-The falling edge captures WE, WA and WD, and the writes run in the low phase. A read
-therefore returns the map left by the previous cycle's writes, and an allocate snapshots
-that same map. A restore cycle copies one checkpoint into all 96 main cells in the high
-phase and carries no read, write or allocate. The slice itself blocks them while
-RESTORING is set.
+The read-side inputs (RE, RA, MODE, ALLOC and RESTORE) pass through latches that are
+transparent while CLK is low and close at its rising edge, so the addresses are decoded
+before the edge and the high phase runs the reads and, when ALLOC is set, copies the map as
+it stands into one checkpoint. The write inputs (WE, WA and WD) are not captured: the
+slice takes them from its pins, and the falling edge of CLK starts a write pulse that runs
+the writes in the low phase. A read therefore returns the map left by the previous cycle's
+writes, and an allocate snapshots that same map. A restore cycle copies one checkpoint
+into all 96 main cells in the high phase and carries no read, write or allocate. The slice
+itself holds every sense enable and the write pulse off in a restore cycle, whatever RE and
+WE say, so no RD changes and nothing is written.
 
 For example, in one cycle port 0 reads entry 15, checkpoint 2 is allocated and port 1
 writes entry 15. RD0 returns the value written in an earlier cycle, checkpoint 2 holds
 that same value, and the new value lands in the low phase. A restore of checkpoint 2
 later brings back the value from before the write.
 
-A RESTORE line follows its registered command while CLK is high, so a restore starts as
-soon as the register has taken the command and ends at the falling edge. An ALLOC line is
-a pulse in the high phase. Each line is split into two half combs, rows 8 to 15 and rows 0
+The ALLOC and RESTORE lines are gated by CKEN, a clock that rises about 0.44 ns after the
+CLK pin at ss, later than the latest latch output, and falls two gate delays after CLK
+falls, before the latches reopen. A line therefore fires once, for the high phase of the
+cycle that captured its command, and the previous cycle's command never fires again at a
+rising edge. Each line is split into two half combs, rows 8 to 15 and rows 0
 to 7, each with its own driver on the array's left edge. A restore rewrites the main
 cells through their gate-isolated restore pairs, so the checkpoint cells are never
 disturbed, and a second restore in the next cycle (a younger branch restored, then an
@@ -56,8 +61,8 @@ go straight to the slice. Its read, allocate and restore enables are combination
 its registered checkpoint state and the requests of the cycle, so a request made in
 cycle N is captured by the slice at the rising edge that ends cycle N and acts in slice
 cycle N+1, together with RA and MODE. The write enables are registered by the controller
-at that edge and captured with WA and WD, which the rename stage registers, at the
-falling edge of cycle N+1. A group's reads, allocate and writes therefore all fall in one
+at that edge and held, with WA and WD, which the rename stage registers, through slice
+cycle N+1, whose low phase runs the write. A group's reads, allocate and writes therefore all fall in one
 slice cycle.
 
 An allocate takes the lowest free checkpoint and returns its tag on alloc_tag in the same
@@ -138,8 +143,8 @@ Pins
    * - CLK
      - in
      - 1
-     - Rising edge captures RE, RA, ALLOC, RESTORE and MODE; falling edge captures WE,
-       WA and WD
+     - Rising edge closes the latches of RE, RA, ALLOC, RESTORE and MODE; falling edge
+       starts the write pulse
    * - MODE
      - in
      - 1
@@ -156,7 +161,7 @@ Pins
    * - WE, WA0, WA1, WD0, WD1
      - in
      - 2, 4 each, 6 each
-     - Write enables, addresses and data
+     - Write enables, addresses and data, taken without capture
    * - ALLOC, RESTORE
      - in
      - 4, 4
@@ -169,33 +174,39 @@ Pins
 Input window
 ------------
 
-Every captured input must be valid from 0.3 ns before its capturing edge until that
-edge, measured at the pins, at every corner and also at the ripple's low half (1.01 V).
-The input registers carry a short delay ahead of D so that hold at the pin, clock
-insertion included, is negative at every corner. The controller's flow holds its outputs
-to this window at the slice's pins, with the rename stage's requests arriving 3.0 ns into
-the 6 ns cycle and a 5 % derate at its slow and fast corners.
-
-One crossing of the ranges is not met: slow devices at -20 C with the supply at the
-ripple's low half (1.01 V at the cells). There the 0.3 ns window is too short for the
-falling-edge register, and the read, write and checkpoint benches miss windowed inputs
-(3, 0 and 28 errors in one run of each on the design measured here). The same slow, cold
-corner at 1.08 V meets every row. The case is listed as open in signoff/pending.
+Every read-side input (RE, RA, MODE, ALLOC and RESTORE) must be valid from 0.3 ns before
+CLK rises until that edge, and every write input (WE, WA and WD) from 0.3 ns before CLK
+falls until 0.25 ns before the next rising edge, by when the write pulse has ended. Both are
+measured at the pins, at every corner, at the ripple's low half (1.01 V at ss, sf and fs)
+and at ss, -20 C and 1.01 V. Outside its window an input may be anything. The latches
+carry a short delay ahead of D, so that hold at the pin, clock insertion included, is
+negative at every corner. The controller's flow holds its outputs to these windows at the
+slice's pins, with the rename stage's requests arriving 3.0 ns into the 6 ns cycle and a
+5 % derate at its slow and fast corners.
 
 Timing
 ------
 
 Read access runs from CLK rising at the pin (VDD/2) to RD at VDD/2. Write time runs from
-the capturing falling edge to the written storage node at 90 % of its new level, and
-allocate and restore times from CLK rising to the checkpoint or main node at 90 %. A
-time is only reported when the data is right. The limits are 2.5 ns for a fast read,
-4.0 ns for a robust read, and 2.0 ns for write, allocate and restore, at the worst corner.
+CLK falling, which starts the write pulse, to the written storage node at 90 % of its new
+level, and allocate and restore times from CLK rising to the checkpoint or main node at
+90 %. A time is only reported when the data is right. The limits are 2.5 ns for a fast
+read, 4.0 ns for a robust read, and 2.0 ns for write, allocate and restore, at the worst
+corner.
+
+The wordline enable WLEN rises two gate delays after the clock reaches the timing block,
+later than the latest address and RE latch output, and passes each port's gate once, ahead
+of its predecoders. The replica wordline is driven beside WLEN, so the replica trips about
+0.13 ns before the real wordline rises at ss, and its trip ends WLEN: the wordline is on for
+about 0.6 ns at ss and 0.37 ns at tt, the low bitline swings about 0.42 V at tt, and the
+precharge restarts once a delayed copy of WLENB shows every wordline low. Each port's SAE
+is a pulse of about 0.5 ns at ss, gated by that port's RE.
 
 The fast read at ss spends its time as follows (model stages, from the model's block
-benches at ss): input register 0.48 ns, decode and wordline 0.79 ns, bitline development
-to sense enable through the replica 0.39 ns, sense 0.28 ns and output latch and RD driver
-0.14 ns, 2.08 ns in all against 2.07 ns on the transistors. The decode stage includes
-WLEN's wait for the slowest address at 1.01 V.
+benches at ss): clock and wordline enable 0.43 ns, port gate, predecode and wordline
+0.50 ns, bitline development to sense enable 0.44 ns, sense 0.25 ns and output latch and
+RD driver 0.15 ns, 1.77 ns in all against 1.79 ns on the transistors. The first read
+after a restore takes no longer than the others.
 
 .. image:: read_access.png
 
@@ -206,39 +217,56 @@ Energy
 
 The energy of one fast-mode cycle with all six read ports, both write ports and one
 allocate is the sum of block energies, each the supply charge of a block bench at tt
-times VDD, with the block counts written into the model's equations. Every RD and every
-address and data register is taken to change, so the figure is an upper bound on data
-activity. The controller's share is an estimate from kit flip-flop and gate benches.
-The slice misses its 14 pJ limit. Three attempts to lower it and the analysis of what it
-would take are in the failures notes.
+times VDD, with the block counts written into the model's equations. Every data input and
+every RD toggles in that cycle: the 24 read-address latches and the allocated
+checkpoint's ALLOC latch each count the mean of a rising and a falling input, each read
+decoder the mean of its two address directions, the write decoders see their address
+change, and every written cell and every checkpoint cell flips. RE, MODE, RESTORE and the
+other ALLOC latches hold. The sense amplifier's share includes the recharge of its latch
+nodes through its bitlines after the read. The controller's share is an estimate from kit
+flip-flop and gate benches.
+
+The slice still misses its 14 pJ limit. The latch capture, the wordline ended by the
+replica and the gated decoders brought the cycle from 23.49 to 17.75 pJ; the sense
+amplifiers and the write drivers are the next to be redesigned. The table gives each block
+beside its share of the 13.5 pJ budget.
 
 .. list-table::
    :header-rows: 1
 
    * - Block (tt, one fast cycle)
      - Energy
-   * - Input registers and clock (61 registers)
-     - 5.25 pJ
+     - Budget
+   * - Input latches and clock (39 latches)
+     - 1.02 pJ
+     - 2.0 pJ
    * - Read bitlines and precharge (36 columns)
-     - 3.59 pJ
-   * - Writes (12 drivers and cells, 2 decoders)
-     - 3.40 pJ
-   * - Sense amplifiers and output latches (36)
-     - 3.32 pJ
-   * - Timing, replica, SAE and PCHB drivers
-     - 2.92 pJ
+     - 1.58 pJ
+     - 1.5 pJ
+   * - Sense amplifiers, output latches and latch-node recharge (36)
+     - 4.36 pJ
+     - 1.8 pJ
+   * - RD loads (36)
+     - 0.32 pJ
+     - 0.33 pJ
    * - Read decoders and wordlines (6)
-     - 2.18 pJ
+     - 2.36 pJ
+     - 1.5 pJ
+   * - Writes (12 drivers, bitlines and cells, 2 decoders)
+     - 3.56 pJ
+     - 2.3 pJ
    * - Allocate lines and 96 checkpoint flips
+     - 1.93 pJ
      - 1.85 pJ
+   * - Timing (WLEN, SAE, PCHB, CKEN and WWEN drivers, replica)
+     - 1.96 pJ
+     - 1.6 pJ
    * - Controller (estimate)
      - 0.65 pJ
-   * - RD loads (36)
-     - 0.33 pJ
+     - 0.65 pJ
    * - Total
-     - 23.49 pJ
-
-With half of the RDs and registers changing (random data) the model gives 21.19 pJ.
+     - 17.75 pJ
+     - 13.5 pJ
 
 .. image:: energy.png
 

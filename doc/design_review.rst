@@ -5,9 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 concrete cases by hand. A second reading of the plan added cases R2-1 to R2-4. The first
 cut was then reviewed by reading its netlists and running its benches at ss and off their
 rows' conditions (RV1 to RV5), and the plan for the drawn core by a reviewer who worked its
-cases by hand (RV6 to RV10). Each finding below is held by a test or a bench run; the last
-column says whether that run has been made on the current design; the results are those of
-the README's table.
+cases by hand (RV6 to RV10). The first design's waveforms and the energy revision's plan
+gave RV11 to RV19, and building the revision gave R3-1. Each finding below is held by a
+test or a bench run; the last column says whether that run has been made on the current
+design; the results are those of the README's table.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +33,8 @@ the README's table.
    * - DR2
      - An idle read port fires its sense amplifiers on a zero split and changes RD.
      - serious
-     - The port's registered RE (EN) gates SAE inside sense_amp.
+     - Each port has its own SAE line, gated by its latched RE in the timing block (the
+       sense amplifier's EN was the gate in the first design and is tied on now).
      - Read bench: port 1 alternates reads and idle cycles while port 0 reads, and RD1
        must hold. The pattern checker compares every RD in every cycle.
      - yes, every corner
@@ -40,18 +42,22 @@ the README's table.
      - Hold race at the slice inputs at ff: the controller's outputs arrive about 0.1 ns
        after the edge.
      - serious
-     - A short delay ahead of D in in_reg makes hold at the pin, insertion included,
+     - A short delay ahead of D in in_latch makes hold at the pin, insertion included,
        0 ns or less. The pattern bench's bridges carry the kit flip-flop's clock-to-Q
        at the corner.
-     - in_reg bench (rows in_reg_hold and in_reg_setup); pattern bench with back-to-back
-       allocates and a restore of the first tag; the flow holds the controller's outputs
-       to 0.3 ns setup and 0 ns hold at the slice pins (rows flow_setup and flow_hold).
+     - in_latch bench (rows in_latch_hold and in_latch_setup); pattern bench with
+       back-to-back allocates and a restore of the first tag; the flow holds the
+       controller's outputs to the slice's windows (rows flow_setup and flow_hold).
      - yes, every corner
    * - DR4
      - A write captured at CLK rising and launched in the low phase misses 2 ns.
      - serious
-     - WE, WA and WD are captured at CLK falling, and the write row is timed from it.
-     - Write bench, timed from the capturing falling edge, data checked.
+     - The write runs in the low phase and is timed from CLK falling, which starts the
+       write pulse. WE, WA and WD were first captured at CLK falling; since the energy
+       revision they are taken from the pins, valid from 0.3 ns before CLK falls until
+       0.25 ns before the next rising edge.
+     - Write bench, timed from the falling edge, data of two real cells checked, and the
+       write wordline off before the inputs may change (rows write_pulse_end).
      - yes, every corner
    * - DR5
      - Two planted faults could not be caught by any row.
@@ -66,7 +72,11 @@ the README's table.
        from 0.171 to 0.162 ns (the transistor read from 1.271 to 1.264 ns), because the
        falling latch node leaves its bitline below the PMOS threshold, so the fault moves
        the read access by only 4 ps; the model's energy went from 23.49 to 32.02 pJ
-       (bitlines 3.59 to 11.61 pJ).
+       (bitlines 3.59 to 11.61 pJ). On the revised blocks, `signoff sim` of the read bench
+       on patched copies gave 162.3 mV at sf for replica_double (4 corners under 200 mV)
+       and 94.9 % at ff for isolation_on (all 5 corners under 98 %); through the model at
+       tt the isolation fault moved the fast read from 1.084 to 1.077 ns and the energy
+       from 17.75 to 19.02 pJ (sense amplifiers 4.35 to 5.63 pJ).
      - yes
    * - DR6
      - The pattern bench's CPU time exceeded the deck limit.
@@ -135,17 +145,17 @@ the README's table.
      - The input window fails at the ripple's low half: setup 0.312 ns at ss, 1.01 V; the
        read bench gave 6 errors and the checkpoint bench 40 there.
      - serious
-     - The input register was reshaped (28 MOS, faster master, keeper fed from Q); setup
-       is 0.215 ns at ss, 1.01 V. The window stays 0.3 ns.
-     - in_reg rows at ss, sf and fs with 1.01 V, rising and falling registers; rows
+     - The input register was reshaped (28 MOS, faster master, keeper fed from Q), and
+       the energy revision replaced it by in_latch. The window stays 0.3 ns.
+     - in_latch rows at ss, sf and fs with 1.01 V and at ss, -20 C, 1.01 V; rows
        read_low_supply_errors, write_low_supply_errors and checkpoint_low_supply_errors.
      - yes, every corner and 1.01 V
    * - RV2
      - Two RESTORE bits at once pull both sides of every main cell low.
      - moderate
      - ALLOC and RESTORE are one-hot by the controller's construction; the datasheet says
-       two RESTORE bits leave the map undefined. RESTORE is now gated by CLK, so a register
-       holding several bits at power-up does not fire before the first edge.
+       two RESTORE bits leave the map undefined. RESTORE is gated by CKEN, so latches
+       holding several bits at power-up or in the low phase fire no line.
      - The controller's cocotb bench checks alloc and restore one-hot or zero in every
        cycle of its directed cases and of 24,000 random cycles.
      - yes, row controller_bench
@@ -163,8 +173,9 @@ the README's table.
      - The fast read spent 0.7 ns in the output stage and the replica-to-SAE path.
      - moderate
      - Buffered output stage (latch node to RD 0.06 to 0.07 ns at ss) and a sharper WLENP
-       edge. WLEN later had to wait 0.29 ns more for the slowest address at 1.01 V, so the
-       fast read at ss is 2.01 ns and the 1.8 ns stretch row is missed; 2.5 ns is met.
+       edge. WLEN later had to wait 0.29 ns more for the slowest address at 1.01 V, and
+       the fast read at ss was 2.07 ns; with the latches and WLEN two stages after CLK the
+       energy revision brings it under the 1.8 ns stretch row.
      - Read bench, rows read_fast and read_fast_stretch with the three cells extracted.
      - yes, every corner
    * - RV5
@@ -213,3 +224,100 @@ the README's table.
      - The post script prints the signed offset of the preset that is larger in magnitude.
      - pytest with known offsets of both signs in both orders, and a garbled or missing log.
      - yes
+   * - RV11
+     - The wordline stayed on 0.9 ns past the replica trip at ss, the low bitline fell to
+       0.33 V, and the precharge turned on while the wordline was at half swing.
+     - serious
+     - WLEN falls from the replica's trip through the DONE latch and drives six port gates
+       only; the wordline driver pulls down as hard as it pulls up; the precharge restarts
+       only once DONE is set and WLENB and its copy delayed past the decoder's fall are
+       both high.
+     - Read bench: rows swing_fast (tt, 0.5 V) and swing_fast_all (printed at every
+       corner), and wordline_precharge_overlap (every corner, 0 ns); the energy row.
+     - yes, every corner
+   * - RV12
+     - The previous restore command fired again at every rising edge, and the first read
+       after a restore was slower (2.23 ns at ss, 2.69 ns at ss, 1.01 V).
+     - serious
+     - The restore and allocate commands come from latches that are stable when CLK rises,
+       their lines are gated by CKEN, and the write pulse of a restore cycle is blocked by
+       RESTORING_LOW, held through the low phase by a latch open while CKEN is high.
+     - Checkpoint bench: back-to-back restores of checkpoints 0 and 1 holding opposite
+       data, rows unselected_lines (every corner) and unselected_lines_low_supply; the
+       write pulse checked blocked in every restore cycle (checkpoint errors). Read bench:
+       cycle 5 reads a restored entry and is held to read_fast with every other read.
+     - yes, every corner and 1.01 V
+   * - RV13
+     - At ss, -20 C and 1.01 V the input registers went metastable against their
+       unclocked keepers, and reads and restores were lost.
+     - serious
+     - in_latch: a static latch open while CLK is low, with a clocked keeper that is only
+       closed while CLK is high.
+     - in_latch rows (setup, hold, window, glitch) and the read, write and checkpoint error
+       rows at ss, -20 C and 1.01 V; the crossed case has left signoff/pending.
+     - yes
+   * - RV14
+     - The read bench was kinder than the slice: two neighbouring real rows, no address
+       that switched every bit, no restore, RESTORING tied low, RD sampled once a cycle.
+     - serious
+     - Real cells in rows 0 and 15 with opposite data; port 0 switches all four address
+       bits into every read; cycle 4 restores checkpoint 0 and cycle 5 reads the restored
+       entry; RD0 and RD1 are checked for any crossing of VDD/2 in every cycle.
+     - Read bench (every fast read printed as access_fast_ns, glitches counted as read
+       errors).
+     - yes, every corner, 1.01 V and ss, -20 C, 1.01 V
+   * - RV15
+     - The replica wordline leads the real one, so the replica does not track the decoder.
+     - moderate
+     - None: the head start stays (the replica wordline is driven beside WLEN), and the
+       split rows hold the set point.
+     - Rows split_sae_fast (every corner) and split_sae_fast_low_supply (ss, sf, fs at
+       1.01 V); the replica_double fault.
+     - yes
+   * - RV16
+     - The revision's first energy budget was 4 to 6 pJ short.
+     - serious
+     - Write inputs taken without capture, the latch-node recharge counted with the sense
+       amplifier (the model's bare column separates it), the activity rule of the plan.
+     - The model's energy by block beside the budget in the datasheet; the energy row,
+       unmet and in signoff/pending for the second part of the revision.
+     - yes, energy unmet
+   * - RV17
+     - A tracking replica would remove the head start the read timeline counts on.
+     - serious
+     - The replica keeps its head start; WLEN falls at the trip, and the bitline swing at
+       tt is held to 0.5 V.
+     - Rows read_fast, read_fast_stretch and swing_fast.
+     - yes
+   * - RV18
+     - A latch output moves up to 0.25 ns after CLK rises when its input arrives at the
+       window's edge, and an early gate would let the old and new lines race.
+     - moderate
+     - CKEN, which gates the ALLOC and RESTORE lines, rises four stages after CLK (0.44 ns
+       after the pin at ss) and falls two stages after it; WLEN rises two stages after CLK
+       and reaches the predecoders through the port gate, after the latest address and RE
+       latch output (0.22 ns at ss, 1.01 V). A restore cycle is held off at SAE, so a late
+       RESTORING neither fires a read nor delays one.
+     - Checkpoint and read benches with every command valid only in its window, at ss
+       and 1.01 V among the rest; rows unselected_lines_low_supply and
+       read_low_supply_errors.
+     - yes
+   * - RV19
+     - CI stays near 55 minutes.
+     - moderate
+     - None in this revision.
+     - CI wall time in the README.
+     - yes
+   * - R3-1
+     - Each read port's complement bitline runs in the drawn cell between the true
+       bitlines of two other ports (1.64 and 1.69 fF a cell of its 3.49 fF of wire). A
+       fast read of 0 while both neighbouring ports read 0 lets the high line follow
+       their falling lines: with the whole column's coupling put into a scratch copy of
+       the read bench at ss, the split at sense enable was 40 mV against 248 mV. The
+       benches carry that coupling for their full cells only (2 of 16 in the read and
+       split benches).
+     - serious
+     - Not fixed in this work: the bit cell's bitlines need another order (twisted or
+       shielded pairs), and the read and split benches need the whole column's coupling.
+     - None yet; listed in signoff/pending.
+     - no

@@ -332,3 +332,75 @@ Cycle energy over its limit
   recharges a full-swing bitline nor fights the flipping cell (about 1.5 pJ) and
   decoders that do not switch their predecode lines on every port (about 1 pJ). Even
   then 14 pJ is marginal. The row stays unmet, listed in signoff/pending.
+
+Energy revision: an idle port sensed when its RE latch reopened
+  The first cut of the revised timing block held each port's SAE high from the replica
+  trip until CLK fell. At the falling edge the RE latches open again and pass the next
+  cycle's input, and SAEC fell two stages after CLK while RE0 rose at the same time, so
+  SAE0 pulsed for 0.3 ns in a cycle where port 0 was idle, its sense amplifiers fired on
+  equal bitlines and RD0 flipped (read bench at ss, cycle 10, scratch copy). SAE is now a
+  pulse of about 0.5 ns at ss (DONE delayed, ended by a longer copy of DONE), so it ends
+  well before CLK falls, and CLK straight from the block's input also ends it.
+
+Energy revision: every read waited for the OR of the RESTORE latches
+  With WLEN held off by RESTORING, every read whose RESTORE inputs were high outside their
+  window (the benches drive every input that way) waited for the RESTORE latches to fall
+  and for the two-stage OR in the checkpoint drivers: RESTORING fell 0.41 ns after the
+  CLK pin and WLEN rose at 0.69 ns at ss, and the fast read was 2.05 ns (scratch copies of
+  the read deck at ss). A stronger pull-down on RESTORING moved nothing, because the NOR
+  stage was the slow one. The restore cycle is now held off at SAE instead (RESTORING
+  holds SWB low, so no port senses), and WLEN is gated by CK, two stages after CLK: WLEN
+  at 0.42 ns, fast read 1.79 ns at ss (`signoff sim` of the read bench at every corner).
+  A WLEN pulse in a restore cycle only runs the replica, because the controller keeps RE
+  low and the port gates hold every wordline.
+
+Energy revision: the write pulse outlived the write inputs
+  The first write-pulse delay chain (four inverters at L = 1 um) was so slow at ss that
+  WWEN ended only when CLK rose again, 3.36 ns after the falling edge. The write inputs
+  change 0.25 ns before that edge, so the wordline of the next, wrong address came on
+  with the pulse still high and wrote the wrong row (write bench at ss, scratch copy).
+  The chain now has four inverters at L = 0.5 um and one at 0.3 um, WWEN lasts 1.25 ns at
+  ss, and rows write_pulse_end and write_pulse_end_low_supply hold the wordline off before
+  the inputs may change (0.26 ns of margin at ss, 1.01 V).
+
+Energy revision: the high-line window ended inside the equaliser's dip
+  The sense_high_line measurement ended at PCHB crossing VDD/2. With the precharge now
+  restarting about 0.1 ns after the wordline falls, that point lies inside the
+  equalisation, whose dip took the high line to 97.4 % at ss although the sense
+  amplifier had long resolved (read bench at ss, scratch copy). The window now ends at
+  the start of the precharge, PCHB through 90 % of VDD; the isolation fault still takes
+  the line to 94.9 % at ff.
+
+Energy revision: robust reads pull the high line through the neighbouring ports
+  Measured on the robust reads too, the high line fell to 97.3 % at ss in cycle 7, where
+  port 1 reads the same entry as port 0: the drawn cell puts each port's complement
+  bitline between the true bitlines of two other ports, and the read bench's two full
+  cells couple them by about 3 fF. Cross-coupled PMOS keepers in the precharge were tried
+  and did not help at ss (the low line never falls far enough to turn them on), so they
+  were taken out. sense_high_line is held, as before, on the fast reads (99.3 % or more),
+  and the robust reads are printed apart. The whole column's coupling is much worse; see
+  R3-1 in the design review and the bitline-coupling item in signoff/pending.
+
+Energy revision: the latch's first cuts missed the window at ss, 1.01 V
+  A latch whose keeper was fed from Q failed the window at ss, 1.01 V at both
+  temperatures, because Q's 20 fF settled too late for the keeper (settle 0.31 to
+  0.34 ns), and a 16-MOS latch with one delay inverter and Q driven straight from the
+  latch node failed it at ss, -20 C, 1.01 V. The kept latch has 18 MOS: two delay stages,
+  a transmission gate, an inverter that feeds the clocked keeper and a separate Q driver;
+  setup is 0.127 ns and settle 0.216 ns at ss, 1.01 V.
+
+Energy revision: six decoder stages miss the planned wordline time
+  The plan gave 0.33 ns from WLEN to the wordline at ss. With the port gate and the gated
+  predecoders the path has six inverting stages, and a sizing search (two-finger devices
+  took 45 ps off) stopped at 0.47 ns; an oversized version still took 0.41 ns at twice the
+  energy. The read timeline carries 0.47 ns, and moving WLEN two stages earlier (above)
+  makes up for it.
+
+Energy revision: the model charged the latch-node recharge to the bitlines
+  In the model's column bench the precharge supply drew 71 fJ a read at tt, but a read
+  bitline swinging 0.42 V takes about 40 fJ: the other 31 fJ recharge the sense
+  amplifier's latch nodes through the isolation devices when FIRE falls, after the read.
+  A bare column (bitlines and precharge without a sense amplifier) now gives the
+  bitlines' own share, and the difference is counted with the sense amplifiers, as the
+  energy budget does. The column bench also takes the SAE pulse width from the front bench
+  now; it had held SAE until CLK fell.
