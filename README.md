@@ -13,18 +13,19 @@ and age and drives the slice's enables.
 ```
             RA0..RA5  RE  MODE  ALLOC  RESTORE          WA0 WA1  WE  WD0 WD1
                |      |    |      |       |                |      |     |
-   CLK --+--[in_reg, CLK rising]--+-------+        [in_reg, CLK falling]
+   CLK --+--[in_latch, CLK low]---+-------+         (from the pins)
          |     |      |    |      |       |                |      |     |
          |  6 x row_decoder   timing   ckpt_driver    2 x row_decoder   |
-         |   (read RWL)      (replica   (ALLOC/RESTORE  (write WWL)     |
-         |        |          bitline)    lines, RESTORING)   |          |
+         |   (read RWL)      (replica,  (ALLOC/RESTORE  (write WWL)     |
+         |        |          WLEN, SAE,  lines gated by      |          |
+         |        |          PCHB, CKEN) CKEN, RESTORING)    |          |
          |        v            |  |          |               v          |
          |   +-----------------+--+----------+---------------------+    |
          |   |  16 x 6 rat_bit array: main cell, 6 read stacks a   |    |
          |   |  side, 2 write passes, 4 checkpoint cells a bit     |    |
          |   +-------------------------------+---------------------+    |
          |                                   |                          |
-         |   precharge + sense_amp (EN = registered RE)     write_driver
+         |   precharge + sense_amp (one SAE a port, gated by RE)  write_driver
          |                  |
          +---------------  RD0..RD5
 ```
@@ -167,7 +168,7 @@ with and without it. The whole `.ci/run` above took 3,171 s (53 minutes) on 8 co
 
 | Folder | Holds |
 | --- | --- |
-| xschem/ | Leaf schematics: rat_bit, precharge, sense_amp, write_driver, in_reg, row_decoder, ckpt_driver, timing |
+| xschem/ | Leaf schematics: rat_bit, precharge, sense_amp, write_driver, in_latch, row_decoder, ckpt_driver, timing |
 | layout/ | Magic scripts of the three drawn cells, and the script that draws their pictures |
 | spice/ | The slice |
 | rtl/ | Controller, the pattern bench's digital side, and in rtl/tb/ the controller's cocotb testbench, reference model and reset test |
