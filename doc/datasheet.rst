@@ -50,7 +50,7 @@ Modes
 MODE selects the sense timing in the cycle that captures it. In fast mode (0) four
 replica cells discharge the replica bitline and sense enable fires early. In robust mode
 (1) two do, so sense enable waits longer and the split at sense enable is about 1.7 times
-as large, for about 0.26 ns more read access at ss. The planned cycle is 6 ns in fast
+as large, for about 0.24 ns more read access at ss. The planned cycle is 6 ns in fast
 mode and 8 ns in robust mode, with a 50 % duty cycle.
 
 Controller
@@ -206,7 +206,7 @@ The fast read at ss spends its time as follows (model stages, from the model's b
 benches at ss): clock and wordline enable 0.43 ns, port gate, predecode and wordline
 0.50 ns, bitline development to sense enable 0.44 ns, sense 0.25 ns and output latch and
 RD driver 0.15 ns, 1.77 ns in all against 1.79 ns on the transistors. The first read
-after a restore takes no longer than the others.
+after a restore, a read of 0, took 1.733 ns at ss against 1.728 ns for another read of 0.
 
 .. image:: read_access.png
 
@@ -284,8 +284,11 @@ from the sa_offset bench's 40 fixed-seed runs. The noise is an estimate from ngs
 periodic noise analysis. It is about 0.5 mV, small beside the offset. Under the ripple
 the replica trips at a fixed share of the supply, so the model scales the split by the
 supply averaged over the development window, and the worst phase puts the whole window
-in the ripple's low half. The smallest fast-mode split at the worst phase is 204 mV (sf),
-which puts the error probability near 10^-124, far below anything a pattern can show. A
+in the ripple's low half. The model's smallest fast-mode split at the worst phase is 230 mV
+(sf), which puts the error probability near 10^-156, far below anything a pattern can show.
+These figures take the bitline coupling of the read bench's two full cells only; the
+whole column's coupling, with two neighbouring ports reading 0, would cut the split far
+more (see the design review, R3-1). A
 million random rename-stage accesses at each corner, with the corner's probability, give
 no error, which bounds the error rate at 3.0e-6 (95 %, one-sided).
 
@@ -299,7 +302,7 @@ the development window, at the corner where it is smallest.
 Results
 -------
 
-All figures come from one `.ci/run` on a clean clone of commit 2d2af5a (53 minutes on
+All figures come from one `.ci/run` on a clean clone of commit 25fe45b (43 minutes on
 8 cores). Worst is over the five corners (tt 1.2 V 27 C, ss 1.08 V 105 C, ff 1.32 V
 -20 C, sf and fs 1.08 V -20 C) unless a condition is named. Source says whether a figure
 comes from the model, from a schematic bench or from a bench whose drawn cells are
@@ -315,36 +318,41 @@ budget.
      - Worst
      - Where
      - Source
-   * - Fast read, CLK to RD
+   * - Fast read, CLK to RD, every fast read
      - 2.5 ns (stretch 1.8 ns)
-     - 2.073 ns
+     - 1.795 ns
      - ss
      - extracted, read bench
    * - Robust read, CLK to RD
      - 4.0 ns
-     - 2.336 ns
+     - 2.039 ns
      - ss
      - extracted, read bench
    * - Write
      - 2.0 ns
-     - 1.808 ns
+     - 1.500 ns
      - ss
      - extracted, write bench
    * - Allocate
      - 2.0 ns
-     - 1.768 ns
+     - 1.429 ns
      - ss
      - extracted, checkpoint bench
    * - Restore
      - 2.0 ns
-     - 1.837 ns
+     - 1.728 ns
      - ss
      - extracted, checkpoint bench
    * - Write, allocate, restore at 1.01 V
      - 2.0 ns (project)
-     - 1.708, 1.667, 1.787 ns
+     - 1.430, 1.280, 1.691 ns
      - fs
      - extracted, write and checkpoint benches
+   * - Read, write, checkpoint errors at 1.01 V and at ss, -20 C, 1.01 V
+     - 0 (project)
+     - 0
+     - ss, sf, fs at 1.01 V; ss, -20 C
+     - extracted, read, write and checkpoint benches
    * - Pattern of 64 accesses under ripple, errors
      - 0
      - 0
@@ -352,52 +360,77 @@ budget.
      - extracted, pattern bench with the controller's RTL
    * - Fast-mode split at sense enable, under ripple
      - 60 mV (project)
-     - 204.9 mV
-     - fs
+     - 221.1 mV
+     - sf
      - extracted, split bench
    * - Robust-mode split at sense enable, under ripple
      - 96 mV (project)
-     - 359.4 mV
+     - 375.4 mV
      - sf
      - extracted, split bench
    * - Fast-mode split, mean less 3 sigma of 20 seeds
      - 60 mV (project)
-     - 188.9 mV
+     - 208.7 mV
      - ss
      - extracted, split_phase bench
+   * - Fast-mode split at sense enable, no ripple
+     - 200 mV (project)
+     - 236.0 mV
+     - sf
+     - extracted, read bench
    * - Split margin, fast and robust, in offset sigmas
      - 5 and 8
-     - 25.1 and 44.0
+     - 27.1 and 46.0
      -
      - extracted, split and sa_offset benches
+   * - Fast-mode swing of the low bitline
+     - 0.5 V at tt (project)
+     - 0.419 V
+     - tt
+     - extracted, read bench
+   * - Wordline above 10 % while PCHB is below 90 %
+     - 0 ns (project)
+     - 0 ns
+     - every corner
+     - extracted, read bench
+   * - Unselected ALLOC or RESTORE line, highest level
+     - 10 % of VDD (project)
+     - 4.18 %
+     - ff
+     - extracted, checkpoint bench
+   * - Write wordline off before the write inputs may change, margin
+     - 0 ns (project)
+     - 0.269 ns
+     - ss, 1.01 V
+     - extracted, write bench
    * - Sense amplifier offset, sigma of 40 seeds
      - 12 mV (project)
      - 8.55 mV
      - ss
      - extracted, sa_offset bench
-   * - Input setup, rising / falling edge, at 1.01 V
+   * - Input latch setup, at 1.01 V
      - 0.3 ns (project)
-     - 0.215 / 0.206 ns
-     - ss
-     - schematic, in_reg bench
-   * - Input hold, rising / falling edge
+     - 0.127 ns
+     - ss, 1.01 V
+     - schematic, in_latch bench
+   * - Input latch hold
      - 0 ns (project)
-     - -0.077 / -0.068 ns
+     - -0.042 ns
      - ff
-     - schematic, in_reg bench
+     - schematic, in_latch bench
    * - Energy of one fast cycle
      - 14 pJ
-     - 23.49 pJ (unmet)
+     - 17.75 pJ (unmet)
      - tt
      - model, from block benches with the drawn cells extracted
    * - Model read access against transistors
      - 10 %
-     - 1.82 %
-     - ff
+     - 1.48 %
+     - ss
      - model and extracted read bench
    * - Sense-error probability, fast mode, worst ripple phase
      -
-     - 10^-124
+     - 10^-156
      - sf
      - model, noise from .noise (estimate)
    * - Long random patterns, errors in 10^6 accesses

@@ -231,7 +231,9 @@ Crossed corners
   search there gives 0.207 ns and its hold -0.112 ns. The setup and hold searches each
   hold the other side of the data long, so a 0.3 ns pulse that the register's delay
   ahead of D narrows at slow, cold, low-supply conditions is the likely cause; it was
-  not examined further.
+  not examined further. The energy revision's latches close the case: the in_latch rows and the
+  read, write and checkpoint error rows all hold at ss, -20 C and 1.01 V (CI run on
+  commit 25fe45b).
 
 Replica fault no longer caught after the wordline change
   The split row at sense enable was first set at 150 mV, when the doubled replica gave

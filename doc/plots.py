@@ -109,7 +109,7 @@ def energy(spec, label, out):
     found = model_log(spec, "tt")
     blocks = {name[len("energy_"):-len("_pj")]: value for name, value in found.items()
               if name.startswith("energy_") and name.endswith("_pj")
-              and name not in ("energy_pj", "energy_half_activity_pj")}
+              and name != "energy_pj"}
     if not blocks:
         raise MissingRun("no block energies in the model log at tt")
     names = sorted(blocks, key=blocks.get)

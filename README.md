@@ -69,7 +69,7 @@ CI prints.
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit 2d2af5a, which ran
+All figures come from one `.ci/run` on a clean clone of commit 25fe45b, which ran
 `signoff run` on signoff/esstash.toml and then on signoff/esstash_drawn.toml. In both,
 the bit cell, the sense amplifier and the write driver are simulated from their drawn
 and extracted layout (capacitance only); every other block is simulated from its
@@ -78,49 +78,61 @@ model (block benches at the corner), and the controller's figures from its RTL a
 OpenROAD flow. Worst is the worst value over the corners (tt 1.2 V 27 C, ss 1.08 V 105 C,
 ff 1.32 V -20 C, sf and fs 1.08 V -20 C), or over the conditions named, and each row's
 bench is named beside it. The slice's verdict was SIGNOFF OPEN, with only the energy row
-unmet and listed in signoff/pending; the drawn cells' verdict was SIGNOFF PASS.
+unmet and listed in signoff/pending; the drawn cells' verdict was SIGNOFF PASS. The later
+commits add the row write_errors (the write bench's errors at every corner, 0 in that run's
+figures) and change the documents and plots only.
 
 | Row | Limit | Worst | Where | Bench | Status |
 | --- | --- | --- | --- | --- | --- |
-| read_fast (CLK to RD, fast mode) | at most 2.5 ns | 2.073 ns | ss | read | met |
-| read_fast_stretch | at most 1.8 ns | 2.073 ns | ss | read | missed (stretch, gates nothing) |
-| read_robust | at most 4.0 ns | 2.336 ns | ss | read | met |
-| write (CLK falling to cell at 90 %) | at most 2.0 ns | 1.808 ns | ss | write | met |
-| allocate | at most 2.0 ns | 1.768 ns | ss | checkpoint | met |
-| restore | at most 2.0 ns | 1.837 ns | ss | checkpoint | met |
+| read_fast (CLK to RD, fast mode, every fast read) | at most 2.5 ns | 1.795 ns | ss | read | met |
+| read_fast_stretch | at most 1.8 ns | 1.795 ns | ss | read | met (stretch) |
+| read_robust | at most 4.0 ns | 2.039 ns | ss | read | met |
+| write (CLK falling to cell at 90 %) | at most 2.0 ns | 1.500 ns | ss | write | met |
+| allocate | at most 2.0 ns | 1.429 ns | ss | checkpoint | met |
+| restore | at most 2.0 ns | 1.728 ns | ss | checkpoint | met |
 | function_tt (pattern errors) | 0 | 0 | tt | pattern | met |
 | function (pattern errors) | 0 | 0 | every corner | pattern | met |
-| split_fast | at least 0 mV | 204.9 mV | fs | split | met |
-| split_robust | at least 0 mV | 359.4 mV | sf | split | met |
+| split_fast | at least 0 mV | 221.1 mV | sf | split | met |
+| split_robust | at least 0 mV | 375.4 mV | sf | split | met |
 | sa_offset (sigma of 40 seeds) | reported | 8.16 mV | tt | sa_offset | measured |
-| goal split_fast_sigmas | at least 5 | 25.1 | | split, sa_offset | met |
-| goal split_robust_sigmas | at least 8 | 44.0 | | split, sa_offset | met |
-| energy (model, one fast cycle, every port, one allocate) | at most 14 pJ | 23.49 pJ | tt | model | unmet, pending after three recorded attempts |
-| model_read (model against transistors) | at most 10 % | 1.82 % | ff | model | met |
+| goal split_fast_sigmas | at least 5 | 27.1 | | split, sa_offset | met |
+| goal split_robust_sigmas | at least 8 | 46.0 | | split, sa_offset | met |
+| energy (model, one fast cycle, every port, one allocate) | at most 14 pJ | 17.75 pJ | tt | model | unmet, pending |
+| model_read (model against transistors) | at most 10 % | 1.48 % | ss | model | met |
 | controller_bench (cocotb failures) | 0 | 0 | | controller | met |
 | controller_reset (unknown outputs after reset) | 0 | 0 | | controller | met |
 | flow_violations (detailed route) | 0 | 0 | | flow | met |
 | flow_setup (slow corner, 5 % derate) | at least 0 ns | 0.687 ns | | flow | met |
 | flow_hold (fast corner, 5 % derate) | at least 0 ns | 0.143 ns | | flow | met |
 | flow_area (controller core) | reported | 8,361 um2 | | flow | measured |
-| split_fast_budget (project) | at least 60 mV | 204.9 mV | fs | split | met |
-| split_robust_budget (project) | at least 96 mV | 359.4 mV | sf | split | met |
-| split_fast_mismatch (project, 3 sigma of 20 samples) | at least 60 mV | 188.9 mV | ss, edge at 4.5 ns | split_phase | met |
-| split_sae_fast (project, no ripple) | at least 200 mV | 217.3 mV | sf | read | met |
-| split_sae_fast_low_supply (project, no ripple) | at least 150 mV | 190.1 mV | fs, 1.01 V | read | met |
-| sense_high_line (project) | at least 98 % | 99.67 % | ff | read | met |
+| split_fast_budget (project) | at least 60 mV | 221.1 mV | sf | split | met |
+| split_robust_budget (project) | at least 96 mV | 375.4 mV | sf | split | met |
+| split_fast_mismatch (project, 3 sigma of 20 samples) | at least 60 mV | 208.7 mV | ss, edge at 4.5 ns | split_phase | met |
+| split_sae_fast (project, no ripple) | at least 200 mV | 236.0 mV | sf | read | met |
+| split_sae_fast_low_supply (project, no ripple) | at least 150 mV | 220.1 mV | sf, 1.01 V | read | met |
+| sense_high_line (project, fast reads) | at least 98 % | 99.30 % | fs | read | met |
+| swing_fast (project, low bitline below VDD) | at most 0.5 V | 0.419 V | tt | read | met |
+| swing_fast_all (project, printed) | reported | 0.470 V | ff | read | measured |
+| wordline_precharge_overlap (project) | 0 ns | 0 ns | every corner | read | met |
+| unselected_lines (project, every cycle) | at most 10 % of VDD | 4.18 % | ff | checkpoint | met |
+| unselected_lines at 1.01 V (project) | at most 10 % of VDD | 3.64 % | sf, 1.01 V | checkpoint | met |
+| write_pulse_end (project, margin) | at least 0 ns | 0.585 ns | ss | write | met |
+| write_pulse_end at 1.01 V (project) | at least 0 ns | 0.269 ns | ss, 1.01 V | write | met |
 | sa_offset_sigma (project, 40 seeds a corner) | at most 12 mV | 8.55 mV | ss | sa_offset | met |
 | sa_offset_nominal (project, no mismatch) | -3 to 3 mV | -1.11 mV | fs | sa_offset | met |
-| in_reg_setup, rising / falling (project) | at most 0.3 ns | 0.187 / 0.177 ns | ss | in_reg | met |
-| in_reg_hold, rising / falling (project) | at most 0 ns | -0.077 / -0.068 ns | ff | in_reg | met |
-| in_reg_window, rising / falling (project) | 0 errors | 0 | every corner | in_reg | met |
-| in_reg_setup at 1.01 V, rising / falling (project) | at most 0.3 ns | 0.215 / 0.206 ns | ss, 1.01 V | in_reg | met |
-| in_reg_hold at 1.01 V, rising / falling (project) | at most 0 ns | -0.111 / -0.101 ns | sf, 1.01 V | in_reg | met |
-| in_reg_window at 1.01 V, rising / falling (project) | 0 errors | 0 | ss, sf, fs at 1.01 V | in_reg | met |
-| write_low_supply (project) | at most 2.0 ns | 1.708 ns | fs, 1.01 V | write | met |
-| allocate_low_supply (project) | at most 2.0 ns | 1.667 ns | fs, 1.01 V | checkpoint | met |
-| restore_low_supply (project) | at most 2.0 ns | 1.787 ns | fs, 1.01 V | checkpoint | met |
+| in_latch_setup (project) | at most 0.3 ns | 0.111 ns | ss | in_latch | met |
+| in_latch_hold (project) | at most 0 ns | -0.042 ns | ff | in_latch | met |
+| in_latch_window, in_latch_glitch (project) | 0 errors | 0, 0 | every corner | in_latch | met |
+| in_latch_setup at 1.01 V (project) | at most 0.3 ns | 0.127 ns | ss, 1.01 V | in_latch | met |
+| in_latch_hold at 1.01 V (project) | at most 0 ns | -0.075 ns | sf, 1.01 V | in_latch | met |
+| in_latch_window, in_latch_glitch at 1.01 V (project) | 0 errors | 0, 0 | ss, sf, fs at 1.01 V | in_latch | met |
+| in_latch setup, hold at ss, -20 C, 1.01 V (project) | at most 0.3 ns, 0 ns | 0.123 ns, -0.103 ns | ss, -20 C, 1.01 V | in_latch | met |
+| in_latch window, glitch at ss, -20 C, 1.01 V (project) | 0 errors | 0, 0 | ss, -20 C, 1.01 V | in_latch | met |
+| write_low_supply (project) | at most 2.0 ns | 1.430 ns | fs, 1.01 V | write | met |
+| allocate_low_supply (project) | at most 2.0 ns | 1.280 ns | fs, 1.01 V | checkpoint | met |
+| restore_low_supply (project) | at most 2.0 ns | 1.691 ns | fs, 1.01 V | checkpoint | met |
 | read, write, checkpoint errors at 1.01 V (project) | 0 | 0, 0, 0 | ss, sf, fs at 1.01 V | read, write, checkpoint | met |
+| read, write, checkpoint errors at ss, -20 C, 1.01 V (project) | 0 | 0, 0, 0 | ss, -20 C, 1.01 V | read, write, checkpoint | met |
 | bit cell write margin, mean / sigma (project) | at least 4.5 sigma | 343 mV / 16.9 mV, 20.3 sigma | sf, 1.01 V | bitcell | met |
 | bit cell allocate flip margin (project) | at least 4.5 sigma | 321 mV / 23.0 mV, 13.9 sigma | sf, 1.01 V | bitcell | met |
 | bit cell allocate retention margin (project) | at least 4.5 sigma | 250 mV / 8.1 mV, 30.9 sigma | fs, 1.01 V | bitcell | met |
@@ -128,6 +140,10 @@ unmet and listed in signoff/pending; the drawn cells' verdict was SIGNOFF PASS.
 
 The bit cell margins are taken per sample from DC fights with the loops opened, with
 30 fixed seeds a corner; a goal divides the smallest mean by the largest sigma.
+
+The first fast read after a restore (cycle 5 of the read bench, a read of 0) is held to
+read_fast with the others: at ss it took 1.733 ns, against 1.728 ns for the read of 0 in
+cycle 2 and 1.795 ns for the slowest fast read, a read of 1, whose RD rises.
 
 The drawn cells' configuration, in the same run:
 
@@ -139,30 +155,34 @@ The drawn cells' configuration, in the same run:
 | write_driver_discharge (16-cell write bitline, 62 fF) | at most 0.4 ns | 0.350 ns | ss | met |
 
 The planted faults were all caught in that run: replica_double (the fast replica with
-eight cells) gives a split at sense enable of 133.9 mV at fs, under the 200 mV row at
+eight cells) gives a split at sense enable of 162.3 mV at sf, under the 200 mV row at
 four corners; isolation_on (the sense amplifier's isolation held on) leaves the high
-bitline at 96.4 % of VDD at ff, under the 98 % row at all five; free_slot_picker (the
+bitline at 94.9 % of VDD at ff, under the 98 % row at all five; free_slot_picker (the
 controller's picker blind to checkpoint 3) gives 10,011 failures in the cocotb
 testbench; crossed_checkpoint (a checkpoint latch drawn with its nodes crossed) fails LVS
-of rat_bit. The isolation fault moves the model's read access by only 4 ps at tt (see
-doc/design_review.rst, DR5).
+of rat_bit. The isolation fault moves the model's read access by 7 ps at tt and its
+energy from 17.75 to 19.02 pJ (see doc/design_review.rst, DR5).
 
-Two items stay in signoff/pending: the energy row, which three recorded attempts and the
-analysis in doc/failures.rst show out of reach by resizing, and one crossing of the
-ranges outside the locked corners, slow devices at -20 C and 1.01 V (see doc/failures.rst,
-crossed corners).
+Two items stay in signoff/pending. The energy row is unmet at 17.75 pJ: the energy
+revision's first part (latch capture, a wordline ended by the replica, gated decoders,
+lighter timing) brought it from 23.49 pJ, and the sense amplifiers and write drivers are
+redesigned in its second part. The bitline-coupling item records a fault found while
+building this revision: the drawn bit cell runs each complement read bitline between two
+other ports' true bitlines, which the benches model for their full cells only (see
+doc/design_review.rst, R3-1). The slow, cold, low-supply crossing of the first design is
+closed: every row now holds at ss, -20 C and 1.01 V.
 
 ### CPU time of the long benches
 
 | Bench | CPU time | Run |
 | --- | --- | --- |
-| pattern | tt 1,593 s, ss 1,450 s, ff 1,676 s, sf 1,533 s, fs 1,537 s | the `.ci/run` above, each ngspice process's CPU time read every 20 s (so up to 20 s low) |
-| split | tt 880 s, ss 1,292 s, ff 620 s, sf 1,231 s, fs 1,095 s | the same run and reading |
-| read | about 120 to 150 s a corner | the same run and reading |
-| model | 268 to 303 s a corner, its transistor read included | the model's own count of its CPU time and its ngspice runs' |
+| pattern | tt 926 s, ss 824 s, ff 957 s, sf 899 s, fs 919 s | the `.ci/run` above, each ngspice process's CPU time read every 20 s (so up to 20 s low) |
+| split | tt 526 s, ss 806 s, ff 304 s, sf 751 s, fs 804 s | the same run and reading |
+| read | 189 to 209 s a run, 9 runs | the same run and reading |
+| model | 309 to 340 s a corner, its transistor read included | the model's own count of its CPU time and its ngspice runs' |
 
 The pattern and split decks use KLU (`.option klu`), after their figures were compared
-with and without it. The whole `.ci/run` above took 3,171 s (53 minutes) on 8 cores.
+with and without it. The whole `.ci/run` above took 2,590 s (43 minutes) on 8 cores.
 
 ## Layout of the repository
 
