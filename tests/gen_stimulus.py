@@ -62,11 +62,9 @@ def checkpoint_cycles():
              ("restore", 3), ("alloc", 2), ("restore", 1), ("alloc", 3), None]
     cycles = []
     for step in steps:
-        values = {f"al{k}": 0 for k in range(4)} | {f"rs{k}": 0 for k in range(4)}
-        if step:
-            kind, k = step
-            values[("al" if kind == "alloc" else "rs") + str(k)] = 1
-        cycles.append((FAST_PERIOD, values))
+        kind, k = step or (None, None)
+        cycles.append((FAST_PERIOD, dict(al=k if kind == "alloc" else None,
+                                         rs=k if kind == "restore" else None)))
     return cycles
 
 

@@ -75,7 +75,7 @@ def test_read_sequence_restores_then_reads_the_restored_entry():
 
 
 def test_checkpoint_sequence_changes_the_cell_every_step():
-    cycles = gen_stimulus.checkpoint_cycles()
+    cycles = [(period, gen_stimulus.expand(values)) for period, values in gen_stimulus.checkpoint_cycles()]
     main, checkpoints = 1, [0, 1, 0, 1]
     for _, values in cycles:
         allocs = [k for k in range(4) if values[f"al{k}"]]
