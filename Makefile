@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout plots rtl cases sim controller flow model patterns test pytest signoff clean
+.PHONY: all netlists layout plots rtl cases sim split-sweep controller flow model patterns test pytest signoff clean
 
 all: netlists layout rtl
 
@@ -51,6 +51,12 @@ cases:
 
 sim: all
 	signoff sim signoff/esstash.toml pattern --corner tt
+
+# the split bench with its ripple edge in 0.1 ns steps across the window, at one corner
+CORNER ?= ss
+RIPPLE := --at ripple_vpp=0.12 --at ripple_mhz=200 --at ripple_edge_ns=0.2 --at supply_ohm=0.5
+split-sweep: all
+	signoff sim signoff/esstash.toml split --corner $(CORNER) $(RIPPLE) --at ripple_step_ns=0.1 --out build/split-sweep-$(CORNER)
 
 # the controller's cocotb bench and reset test, and its OpenROAD flow into build/flow
 controller:

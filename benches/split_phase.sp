@@ -1,10 +1,12 @@
 * Esstash fast-mode split at sense enable with the ripple edge at one phase
 
-* The split bench's circuit, run once in fast mode with the ripple edge at single_edge_ns
-* (the start of its 0.2 ns step, from the clock source's time origin) and of polarity
-* single_sign, for mismatch runs at the worst phase that the sweep found.
+* The two-port circuit, run once in fast mode with the ripple edge at single_edge_ns (the
+* start of its 0.2 ns step, from the clock source's time origin) and of polarity
+* single_sign, for mismatch runs. A whole-slice run takes too long for 20 samples, so this
+* spread is that of ports 0 and 1 with ports 2 to 5 idle, not of the split bench's worst
+* case.
 
-.include $ROOT/benches/split_circuit.spice
+.include $ROOT/benches/split_two_port.spice
 .csparam single_edge_c = {single_edge_ns*1n}
 .csparam single_sign_c = {single_sign}
 .tran 20p 5n

@@ -6,7 +6,7 @@ concrete cases by hand. A second reading of the plan added cases R2-1 to R2-4. T
 cut was then reviewed by reading its netlists and running its benches at ss and off their
 rows' conditions (RV1 to RV5), and the plan for the drawn core by a reviewer who worked its
 cases by hand (RV6 to RV10). The first design's waveforms and the energy revision's plan
-gave RV11 to RV19, and building the revision gave R3-1. Each finding below is held by a
+gave RV11 to RV19, and building the revision gave R3-1 and R3-2. Each finding below is held by a
 test or a bench run; the last column says whether that run has been made on the current
 design; the results are those of the README's table.
 
@@ -310,14 +310,20 @@ design; the results are those of the README's table.
      - yes
    * - R3-1
      - Each read port's complement bitline runs in the drawn cell between the true
-       bitlines of two other ports (1.64 and 1.69 fF a cell of its 3.49 fF of wire). A
-       fast read of 0 while both neighbouring ports read 0 lets the high line follow
-       their falling lines: with the whole column's coupling put into a scratch copy of
-       the read bench at ss, the split at sense enable was 40 mV against 248 mV. The
-       benches carry that coupling for their full cells only (2 of 16 in the read and
-       split benches).
+       bitlines of two other ports (1.64 and 1.69 fF a cell). When every port reads the
+       same value, the high line follows its neighbours' falling lines, and the split
+       bench's worst fast split on the whole slice is a third of the read bench's, whose
+       ports 2 to 5 are idle.
      - serious
      - Not fixed in this work: the bit cell's bitlines need another order (twisted or
-       shielded pairs), and the read and split benches need the whole column's coupling.
-     - None yet; listed in signoff/pending.
-     - no
+       shielded pairs). The read bench still carries the coupling of its two full cells
+       only.
+     - Split bench (whole slice, every port reading); listed in signoff/pending.
+     - yes
+   * - R3-2
+     - ALLOC edges lifted floating read bitlines through Metal2 via columns beside them;
+       port 5's fast split fell to 15 mV at sf.
+     - serious
+     - One via pad a line, beside its contact.
+     - Split bench, each checkpoint allocated.
+     - yes

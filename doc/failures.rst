@@ -406,3 +406,21 @@ Energy revision: the model charged the latch-node recharge to the bitlines
   bitlines' own share, and the difference is counted with the sense amplifiers, as the
   energy budget does. The column bench also takes the SAE pulse width from the front bench
   now; it had held SAE until CLK fell.
+
+Energy revision: an ALLOC edge lifted a floating read bitline
+  With all six ports reading an entry that holds 1 and checkpoint 3 allocated in the same
+  cycle, port 5's fast split at sense enable on the whole slice was 21.9 mV at sf with the
+  supply at the ripple's low half, against 68.6 mV with checkpoint 0 allocated, and 14.6 mV
+  at the ripple's worst phase (split bench on the cell before this fix, run at tt and sf).
+  ALLOC[3] reached its gates through a 1.6 um Metal2 column 0.51 um from RBLB[5] (0.31 fF
+  a cell), and the ALLOC lines rise after the precharge lets go, so the line lifted port 5's
+  falling bitline before the wordline opened. ALLOC[0] did the same to RBL[0] (0.41 fF), and
+  the RESTORE columns were longer still. The read and split benches read ports 0 and 1 only
+  and allocated checkpoint 0 only, so neither saw it. Each ALLOC and RESTORE line now has a
+  Metal3 track beside its gate contact and reaches it through one via pad in the widest gap
+  between read bitlines. The pad cannot shrink below the Metal2 area rule and every place it
+  can reach lies between two read bitlines, so 0.06 to 0.13 fF a cell remains on an ALLOC
+  line's nearest bitline, and checkpoint 3 still takes 11 to 12 mV off port 5's split.
+  Releasing the precharge after the ALLOC edge was weighed and left, because at ss the line
+  reaches 90 % only 48 ps before the wordline starts, so every read would wait for it. The
+  split bench now reads every port on the whole slice with each checkpoint allocated.

@@ -20,7 +20,7 @@ import esstash_model as model  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", re.MULTILINE)
-STEP = re.compile(r"^ripple step: mode (\d) sign (-?1) edge (-?[0-9.e+-]+) ns split (-?[0-9.e+-]+) mV$",
+STEP = re.compile(r"^ripple step: mode (\d) sign (-?1) edge (-?[0-9.e+-]+) ns port \d split (-?[0-9.e+-]+) mV$",
                   re.MULTILINE)
 SIZE = (4.2, 2.8)
 
@@ -91,7 +91,7 @@ def split_phase(spec, label, out):
         raise MissingRun(f"no ripple steps in {log}")
     fig, ax = plt.subplots(figsize=SIZE)
     for mode, name in ((0, "fast"), (1, "robust")):
-        for sign, edge in ((-1, "falling"), (1, "rising")):
+        for sign, edge in ((1, "falling"), (-1, "rising")):
             points = [(float(t), float(v)) for m, s, t, v in steps if int(m) == mode and int(s) == sign]
             t, v = zip(*points)
             ax.plot(t, v, marker=".", markersize=3, linewidth=1, label=f"{name}, {edge} supply edge")

@@ -24,7 +24,6 @@ set s0 0.45           ;# left bitline of read port 0
 set ck_x0 1.44        ;# first checkpoint column
 set ck_pitch 2.55
 set main_x 11.1        ;# main latch centre
-set ck_shift -0.48    ;# checkpoint via column relative to its column centre
 
 # helpers
 proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -148,26 +147,56 @@ foreach v {y_c2 y_r2 y_w2 y_ql y_qbl y_r1 y_w1 y_c1 y_rv} { set $v [grid [set $v
 set y_jl $y_rv
 puts "rat_bit pitch $width $height"
 
-# metal3 lines, spread over the height to cut their coupling. The row 1 read lines share
-# via tracks with the ALLOC columns and must stay below the ALLOC contacts, and ALLOC[1]
-# and ALLOC[2] share theirs with RESTORE and must stay below the RESTORE contacts. These
-# and the other read and write lines fill the lower part at one pitch. ALLOC[0], ALLOC[3]
-# and the RESTORE lines fill the upper part at a wider one, ordered so that the columns
-# beside the closest bitlines stay short.
-set m3 {RWL[1] RWL[3] RWL[5] WWL[0] WWL[1] RWL[0] RWL[2] RWL[4] ALLOC[1] ALLOC[2]
-        ALLOC[3] ALLOC[0] RESTORE[3] RESTORE[1] RESTORE[0] RESTORE[2]}
-set p_lo [expr {($ac - 0.455) / 7.5}]
-set p_up [expr {($height - $ac + 0.455 - 2 * $p_lo) / 6.5}]
+# metal3 tracks. ALLOC and RESTORE lines reach their gates through one metal2 pad each,
+# because metal2 columns beside the read bitlines lifted those bitlines on every ALLOC edge.
+# Via1 and via2 sit at the two ends of a 0.48 um pad, so a track within 0.28 of its contact
+# needs no column, and ALLOC[2], ALLOC[3] and RESTORE[3] reach theirs on metal3 spurs. Pads
+# of lines 0 and 3 sit in the two 1.53 um bitline gaps, as near mid-gap as the Q strap
+# allows. RESTORE[0] keeps a stub there, as no read runs during a restore. The read and
+# write lines fill the lower part at one pitch, the row 1 read lines nearest their contacts.
+set reach 0.28
+set m3 {RWL[1] RWL[3] RWL[5] WWL[0] WWL[1] RWL[4] RWL[0] RWL[2]}
+set p_lo [expr {(3.9 - 0.325) / 7.0}]
 set i 0
 foreach line $m3 {
-    if {$i < 10} {
-        set y [expr {$p_lo / 2.0 + $p_lo * $i}]
-    } else {
-        set y [expr {$ac - 0.455 + 2 * $p_lo + $p_up * ($i - 9)}]
-    }
-    set y3($line) [grid $y]
+    set y3($line) [grid [expr {0.325 + $p_lo * $i}]]
     incr i
 }
+set p_up 0.56
+foreach {line y} [list ALLOC\[2\] [expr {$ac - $reach - $p_up}] ALLOC\[1\] [expr {$ac - $reach}] \
+        ALLOC\[0\] [expr {$ac + $reach}] ALLOC\[3\] [expr {$ac + $reach + $p_up - 0.02}] \
+        RESTORE\[2\] [expr {$rc - 0.15}] RESTORE\[1\] [expr {$rc - 0.15 + $p_up}] \
+        RESTORE\[3\] [expr {$rc - 0.15 + 2 * $p_up}] RESTORE\[0\] [expr {$rc - 0.15 + 3 * $p_up}]] {
+    lappend m3 $line
+    set y3($line) [grid $y]
+}
+
+# pad of each line: via1 x y, via2 x y, metal2 width or shape (RESTORE[0] and RESTORE[3]
+# put via1 as high as the restore row's metal1 allows)
+set x_gap0 [expr {$s0 + 0.765}]
+set x_gap5 8.445
+# the pads in the 1.02 um gaps sit left of centre, because the gate contact under the
+# bitline on their right already couples to it
+set x_gap2 3.49
+set x_gap3 6.035
+set drop(ALLOC\[0\]) [list 1.05 $ac 1.225 [expr {$ac + $reach}] L]
+set drop(ALLOC\[1\]) [list $x_gap2 $ac $x_gap2 [expr {$ac - $reach}] 0.3]
+set drop(ALLOC\[2\]) [list $x_gap3 $ac $x_gap3 [expr {$ac - $reach}] 0.3]
+set drop(ALLOC\[3\]) [list $x_gap5 $ac $x_gap5 [expr {$ac + $reach}] 0.3]
+set drop(RESTORE\[0\]) [list $x_gap0 [expr {$rc + 0.26}] $x_gap0 $y3(RESTORE\[0\]) stub]
+set drop(RESTORE\[1\]) [list $x_gap2 [expr {$y3(RESTORE\[1\]) - $reach}] $x_gap2 $y3(RESTORE\[1\]) 0.3]
+set drop(RESTORE\[2\]) [list $x_gap3 $rc $x_gap3 $y3(RESTORE\[2\]) 0.3]
+set drop(RESTORE\[3\]) [list $x_gap5 [expr {$rc + 0.26}] $x_gap5 [expr {$rc + 0.67}] 0.3]
+
+# lines between a spur and its pad step aside around it. Each step clears the one inside
+# it by 0.41 and turns mid-gap to keep metal3 off the bitlines.
+foreach line $m3 { set jogs($line) {} }
+set jogs(ALLOC\[2\]) [list [list spur $x_gap3 [expr {$ac - $reach}]] {6.825 10.705 4.36}]
+set jogs(ALLOC\[1\]) {{5.295 6.825 5.44} {7.335 10.195 4.77}}
+set jogs(ALLOC\[0\]) {{4.785 7.335 5.85} {7.845 9.53 5.18}}
+set jogs(ALLOC\[3\]) [list {4.275 7.845 6.26} [list spur $x_gap5 [expr {$ac + $reach}]]]
+set jogs(RESTORE\[3\]) [list [list spur $x_gap5 [lindex $drop(RESTORE\[3\]) 3]]]
+set jogs(RESTORE\[1\]) [list [list 7.845 9.53 [expr {$rc + 0.26}]]]
 
 cellname rename (UNNAMED) rat_bit
 
@@ -182,20 +211,45 @@ for {set x 0.5} {$x < $width - 0.3} {set x [expr {$x + 1.0}]} {
 }
 rect nwell -0.24 [expr {$height - $d_nw}] [expr {$width + 0.24}] [expr {$height + 0.39}]
 
-# via tracks of the read ports and write passes; RESTORE[1] and RESTORE[2] share the ALLOC
-# track of their column, RESTORE[0] climbs above the Q strap and RESTORE[3] above the
-# WWL[0] column
+# via tracks of the read ports and write passes
 set o_rd [off $w_rd $l_mn]
 set x_qs [expr {$s0 + 4 * $o_rd}]
 set x_wr [expr {$s0 + 9.49}]
 set x_w0 [expr {$x_wr - 0.41}]
-set x_rs [list $x_qs [expr {$ck_x0 + $ck_pitch + $ck_shift}] [expr {$ck_x0 + 2 * $ck_pitch + $ck_shift}] $x_w0]
+
+# lead from a gate contact at c y to the line's pad, then via1 and via2 at the pad's two ends
+proc land {line c y} {
+    global drop
+    lassign $drop($line) x1 y1 x2 y2 w
+    m1 $c $y $x1 $y
+    if {$y1 != $y} {
+        rect m1 [expr {$x1 - 0.145}] [expr {$y - 0.08}] [expr {$x1 + 0.145}] $y1
+    }
+    via1 $x1 $y1
+    via2 $x2 $y2
+    if {$w eq "L"} {
+        # ALLOC[0]: the foot keeps clear of the Q strap's top pad, and the head, above
+        # it, gives the area
+        rect m2 [expr {$x1 - 0.145}] [expr {$y1 - 0.1}] [expr {$x1 + 0.145}] [expr {$y2 - 0.145}]
+        rect m2 [expr {$x1 - 0.065}] [expr {$y2 - 0.145}] [expr {$x2 + 0.225}] [expr {$y2 + 0.145}]
+    } elseif {$w eq "stub"} {
+        rect m2 [expr {$x1 - 0.1}] [expr {$y1 - 0.145}] [expr {$x1 + 0.1}] $y2
+    } else {
+        set lo [expr {min($y1, $y2) - 0.1}]
+        set hi [expr {max($lo + 0.48, max($y1, $y2) + 0.1)}]
+        rect m2 [expr {$x1 - $w / 2.0}] $lo [expr {$x1 + $w / 2.0}] $hi
+    }
+    # a short lead needs a pad to meet the metal1 area rule
+    if {abs($x1 - $c) < 0.3 && $y1 == $y} {
+        rect m1 [expr {$x1 - 0.16}] [expr {$y - 0.16}] [expr {$x1 + 0.16}] [expr {$y + 0.16}]
+    }
+}
 
 # checkpoint column k: latch, restore pair and allocate passes, mirrored in x for odd k
 # so that neighbours meet with the same storage node (Q or QB) on the restore row
 proc ckpt {k} {
-    global w_cn l_cn w_cp l_cp w_al w_sd w_sr l_mn ck_x0 ck_pitch ck_shift
-    global p t1 t2 n vss jog r rc a1 a2 ac y3 height x_rs
+    global w_cn l_cn w_cp l_cp w_al w_sd w_sr l_mn ck_x0 ck_pitch
+    global p t1 t2 n vss jog r rc a1 a2 ac height
     set c [expr {$ck_x0 + $ck_pitch * $k}]
     set m [expr {$k % 2 ? -1 : 1}]
     # x of local offset u; positive u is the QB side of the column
@@ -268,32 +322,14 @@ proc ckpt {k} {
     }
     rect poly [expr {$c - $or - 0.065}] [expr {$rc - 0.15}] [expr {$c + $or + 0.065}] [expr {$rc + 0.15}]
     pcont $c $rc h
-    set xt [lindex $x_rs $k]
-    m1 $c $rc $xt $rc
-    if {$k == 3} {
-        # the WWL[0] track is too narrow for a column pad
-        via1 $xt $rc v
-        wire m2 $xt $rc $xt $y3(RESTORE\[$k\]) 0.2
-    } else {
-        via1 $xt $rc
-        col $xt $rc $y3(RESTORE\[$k\])
-    }
-    via2 $xt $y3(RESTORE\[$k\])
-    # a short lead needs a pad to meet the metal1 area rule
-    if {abs($xt - $c) < 0.3} {
-        rect m1 [expr {$xt - 0.16}] [expr {$rc - 0.16}] [expr {$xt + 0.16}] [expr {$rc + 0.16}]
-    }
+    land RESTORE\[$k\] $c $rc
 
     # allocate passes: A1 = Q ALLOC CQ, A2 = CQB ALLOC QB, one ALLOC gate through both
     fet n "MAQ\[$k\]" $w_al $l_mn $c $a1
     fet n "MAQB\[$k\]" $w_al $l_mn $c $a2
     po $c [expr {$a2 - 0.15}] $c $ac
     pcont $c $ac h
-    set xcol [expr {$c + $ck_shift}]
-    m1 $c $ac $xcol $ac
-    via1 $xcol $ac
-    via2 $xcol $y3(ALLOC\[$k\])
-    col $xcol $ac $y3(ALLOC\[$k\])
+    land ALLOC\[$k\] $c $ac
     # CQ from g3 into A1, CQB from g2 into A2
     pcont [{*}$X 0.665] $a1 v
     m1 [{*}$X $oa] $a1 [{*}$X 0.665] $a1
@@ -498,7 +534,21 @@ foreach line {ALLOC[3] ALLOC[2] ALLOC[1] ALLOC[0] RESTORE[3] RESTORE[2] RESTORE[
 }
 foreach line $m3 {
     set y $y3($line)
-    rect m3 0 [expr {$y - 0.1}] $width [expr {$y + 0.1}]
+    set x 0
+    foreach jog $jogs($line) {
+        if {[lindex $jog 0] eq "spur"} {
+            lassign $jog - x_spur y_spur
+            rect m3 [expr {$x_spur - 0.145}] $y [expr {$x_spur + 0.145}] $y_spur
+            continue
+        }
+        lassign $jog xa xb yj
+        rect m3 $x [expr {$y - 0.1}] $xa [expr {$y + 0.1}]
+        wire m3 $xa $y $xa $yj 0.2
+        wire m3 $xa $yj $xb $yj 0.2
+        wire m3 $xb $yj $xb $y 0.2
+        set x $xb
+    }
+    rect m3 $x [expr {$y - 0.1}] $width [expr {$y + 0.1}]
     pin $line m3 0 [expr {$y - 0.1}] 0.2 [expr {$y + 0.1}] $num($line)
     pin $line m3 [expr {$width - 0.2}] [expr {$y - 0.1}] $width [expr {$y + 0.1}] $num($line)
 }

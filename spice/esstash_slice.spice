@@ -6,21 +6,21 @@
 * each half of the checkpoint comb. The full cells are the drawn bit cell's extraction and
 * carry their own wire, as do the two lumped cells on the checkpoint lines. A cell lumped
 * onto a wordline or bitline carries the line capacitance that the drawn cell (12.1 by
-* 11.2 um) adds to that line, as the kit's cparasitic: 3.38 fF on a read wordline, 4.80 fF
-* on a write wordline, 3.49 fF on a read bitline and 3.86 fF on a write bitline.
+* 11.2 um) adds to that line, as the kit's cparasitic: 4.29 fF on a read wordline, 5.86 fF
+* on a write wordline, 3.30 fF on a read bitline and 3.77 fF on a write bitline.
 
 * wordlines of a row, as the devices and wire of its lumped cells
 * Each lumped cell hangs two read access gates on each RWL and two write pass gates on
 * each WWL; tying drain and source to VSS gives the full channel capacitance when on.
 .subckt esstash_row_load RWL[5] RWL[4] RWL[3] RWL[2] RWL[1] RWL[0] WWL[1] WWL[0] VSS cells=5
-XCR5 RWL[5] VSS cparasitic C={cells*3.38f}
-XCR4 RWL[4] VSS cparasitic C={cells*3.38f}
-XCR3 RWL[3] VSS cparasitic C={cells*3.38f}
-XCR2 RWL[2] VSS cparasitic C={cells*3.38f}
-XCR1 RWL[1] VSS cparasitic C={cells*3.38f}
-XCR0 RWL[0] VSS cparasitic C={cells*3.38f}
-XCW1 WWL[1] VSS cparasitic C={cells*4.80f}
-XCW0 WWL[0] VSS cparasitic C={cells*4.80f}
+XCR5 RWL[5] VSS cparasitic C={cells*4.29f}
+XCR4 RWL[4] VSS cparasitic C={cells*4.29f}
+XCR3 RWL[3] VSS cparasitic C={cells*4.29f}
+XCR2 RWL[2] VSS cparasitic C={cells*4.29f}
+XCR1 RWL[1] VSS cparasitic C={cells*4.29f}
+XCR0 RWL[0] VSS cparasitic C={cells*4.29f}
+XCW1 WWL[1] VSS cparasitic C={cells*5.86f}
+XCW0 WWL[0] VSS cparasitic C={cells*5.86f}
 XMR5 VSS RWL[5] VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={2*cells}
 XMR4 VSS RWL[4] VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={2*cells}
 XMR3 VSS RWL[3] VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={2*cells}
@@ -35,22 +35,22 @@ XMW0 VSS WWL[0] VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m={2*cells}
 * An unselected cell puts one off access drain on each read bitline and one off pass
 * drain on each write bitline.
 .subckt esstash_column_load RBL[5] RBL[4] RBL[3] RBL[2] RBL[1] RBL[0] RBLB[5] RBLB[4] RBLB[3] RBLB[2] RBLB[1] RBLB[0] WBL[1] WBL[0] WBLB[1] WBLB[0] VSS cells=15
-XCR5 RBL[5] VSS cparasitic C={cells*3.49f}
-XCR4 RBL[4] VSS cparasitic C={cells*3.49f}
-XCR3 RBL[3] VSS cparasitic C={cells*3.49f}
-XCR2 RBL[2] VSS cparasitic C={cells*3.49f}
-XCR1 RBL[1] VSS cparasitic C={cells*3.49f}
-XCR0 RBL[0] VSS cparasitic C={cells*3.49f}
-XCRB5 RBLB[5] VSS cparasitic C={cells*3.49f}
-XCRB4 RBLB[4] VSS cparasitic C={cells*3.49f}
-XCRB3 RBLB[3] VSS cparasitic C={cells*3.49f}
-XCRB2 RBLB[2] VSS cparasitic C={cells*3.49f}
-XCRB1 RBLB[1] VSS cparasitic C={cells*3.49f}
-XCRB0 RBLB[0] VSS cparasitic C={cells*3.49f}
-XCW1 WBL[1] VSS cparasitic C={cells*3.86f}
-XCW0 WBL[0] VSS cparasitic C={cells*3.86f}
-XCWB1 WBLB[1] VSS cparasitic C={cells*3.86f}
-XCWB0 WBLB[0] VSS cparasitic C={cells*3.86f}
+XCR5 RBL[5] VSS cparasitic C={cells*3.30f}
+XCR4 RBL[4] VSS cparasitic C={cells*3.30f}
+XCR3 RBL[3] VSS cparasitic C={cells*3.30f}
+XCR2 RBL[2] VSS cparasitic C={cells*3.30f}
+XCR1 RBL[1] VSS cparasitic C={cells*3.30f}
+XCR0 RBL[0] VSS cparasitic C={cells*3.30f}
+XCRB5 RBLB[5] VSS cparasitic C={cells*3.30f}
+XCRB4 RBLB[4] VSS cparasitic C={cells*3.30f}
+XCRB3 RBLB[3] VSS cparasitic C={cells*3.30f}
+XCRB2 RBLB[2] VSS cparasitic C={cells*3.30f}
+XCRB1 RBLB[1] VSS cparasitic C={cells*3.30f}
+XCRB0 RBLB[0] VSS cparasitic C={cells*3.30f}
+XCW1 WBL[1] VSS cparasitic C={cells*3.77f}
+XCW0 WBL[0] VSS cparasitic C={cells*3.77f}
+XCWB1 WBLB[1] VSS cparasitic C={cells*3.77f}
+XCWB0 WBLB[0] VSS cparasitic C={cells*3.77f}
 XMR5 RBL[5] VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={cells}
 XMR4 RBL[4] VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={cells}
 XMR3 RBL[3] VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m={cells}

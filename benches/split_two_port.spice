@@ -1,4 +1,5 @@
-* Split bench circuit: ports 0 and 1 read entries 15 and 0 while checkpoint 0 is allocated
+* Two-port split circuit: ports 0 and 1 read entries 15 and 0 while checkpoint 0 is allocated,
+* ports 2 to 5 idle and only entries 15 and 0 of the column drawn in full
 .include $ROOT/spice/esstash_slice.spice
 .csparam vhalf = {vdd/2}
 .param mode = 0

@@ -50,7 +50,9 @@ datasheet in doc/ describes operation, pins and timing rules.
 `make` netlists every schematic with xschem, draws the three cells with Magic into
 build/layout/, and compiles the controller and the pattern ROM for Icarus; `make plots`
 redraws the layout pictures in doc/ with KLayout (PYTHON_EXE must name a Python with the
-klayout module); `make sim` runs the 64-access pattern at the typical corner; `make test`
+klayout module); `make sim` runs the 64-access pattern at the typical corner; `make
+split-sweep` runs the split bench with its ripple edge in 0.1 ns steps at one corner
+(CORNER=ss unless given), longer than CI's three edge positions; `make test`
 runs the pytest suite and `signoff run` on each configuration in signoff/. `.ci/run` does
 all of this from a clean clone and prints signoff/pending.
 
