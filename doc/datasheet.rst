@@ -226,9 +226,8 @@ other ALLOC latches hold. The sense amplifier's share includes the recharge of i
 nodes through its bitlines after the read. The controller's share is an estimate from kit
 flip-flop and gate benches.
 
-The slice still misses its 14 pJ limit. The latch capture, the wordline ended by the
-replica and the gated decoders brought the cycle from 23.49 to 17.75 pJ; the sense
-amplifiers and the write drivers are the next to be redesigned. The table gives each block
+The slice still misses its 14 pJ limit at 17.94 pJ, against the first design's 23.49 pJ.
+The sense amplifiers and the write drivers are the next to be redesigned. The table gives each block
 beside its share of the 13.5 pJ budget.
 
 .. list-table::
@@ -241,22 +240,22 @@ beside its share of the 13.5 pJ budget.
      - 1.02 pJ
      - 2.0 pJ
    * - Read bitlines and precharge (36 columns)
-     - 1.58 pJ
+     - 1.55 pJ
      - 1.5 pJ
    * - Sense amplifiers, output latches and latch-node recharge (36)
-     - 4.36 pJ
+     - 4.37 pJ
      - 1.8 pJ
    * - RD loads (36)
      - 0.32 pJ
      - 0.33 pJ
    * - Read decoders and wordlines (6)
-     - 2.36 pJ
+     - 2.41 pJ
      - 1.5 pJ
    * - Writes (12 drivers, bitlines and cells, 2 decoders)
-     - 3.56 pJ
+     - 3.54 pJ
      - 2.3 pJ
    * - Allocate lines and 96 checkpoint flips
-     - 1.93 pJ
+     - 2.12 pJ
      - 1.85 pJ
    * - Timing (WLEN, SAE, PCHB, CKEN and WWEN drivers, replica)
      - 1.96 pJ
@@ -265,7 +264,7 @@ beside its share of the 13.5 pJ budget.
      - 0.65 pJ
      - 0.65 pJ
    * - Total
-     - 17.75 pJ
+     - 17.94 pJ
      - 13.5 pJ
 
 .. image:: energy.png
@@ -294,15 +293,16 @@ no error, which bounds the error rate at 3.0e-6 (95 %, one-sided).
 
 .. image:: split_phase.png
 
-The swept split on transistors, in both modes and with both ripple edges placed across
-the development window, at the corner where it is smallest.
+The split at sense enable on transistors, on the whole slice with every port reading and
+checkpoint 3 allocated, in both modes, with a rising and a falling ripple edge placed at
+the start, middle and end of the development window, at the corner where it is smallest.
 
 .. image:: error_probability.png
 
 Results
 -------
 
-All figures come from one `.ci/run` on a clean clone of commit 25fe45b (43 minutes on
+All figures come from one `.ci/run` on a clean clone of commit 9a5b96b (98 minutes on
 8 cores). Worst is over the five corners (tt 1.2 V 27 C, ss 1.08 V 105 C, ff 1.32 V
 -20 C, sf and fs 1.08 V -20 C) unless a condition is named. Source says whether a figure
 comes from the model, from a schematic bench or from a bench whose drawn cells are
@@ -320,32 +320,32 @@ budget.
      - Source
    * - Fast read, CLK to RD, every fast read
      - 2.5 ns (stretch 1.8 ns)
-     - 1.795 ns
+     - 1.792 ns
      - ss
      - extracted, read bench
    * - Robust read, CLK to RD
      - 4.0 ns
-     - 2.039 ns
+     - 2.043 ns
      - ss
      - extracted, read bench
    * - Write
      - 2.0 ns
-     - 1.500 ns
+     - 1.518 ns
      - ss
      - extracted, write bench
    * - Allocate
      - 2.0 ns
-     - 1.429 ns
+     - 1.481 ns
      - ss
      - extracted, checkpoint bench
    * - Restore
      - 2.0 ns
-     - 1.728 ns
+     - 1.746 ns
      - ss
      - extracted, checkpoint bench
    * - Write, allocate, restore at 1.01 V
      - 2.0 ns (project)
-     - 1.430, 1.280, 1.691 ns
+     - 1.448, 1.335, 1.714 ns
      - fs
      - extracted, write and checkpoint benches
    * - Read, write, checkpoint errors at 1.01 V and at ss, -20 C, 1.01 V
@@ -358,34 +358,34 @@ budget.
      - 0
      - every corner
      - extracted, pattern bench with the controller's RTL
-   * - Fast-mode split at sense enable, under ripple
+   * - Fast-mode split at sense enable, under ripple, whole slice, every port reading
      - 60 mV (project)
-     - 221.1 mV
+     - 58.3 mV (unmet)
      - sf
      - extracted, split bench
-   * - Robust-mode split at sense enable, under ripple
+   * - Robust-mode split at sense enable, under ripple, whole slice, every port reading
      - 96 mV (project)
-     - 375.4 mV
+     - 96.9 mV
      - sf
      - extracted, split bench
-   * - Fast-mode split, mean less 3 sigma of 20 seeds
+   * - Fast-mode split, mean less 3 sigma of 20 seeds, ports 0 and 1 (2 to 5 idle)
      - 60 mV (project)
-     - 208.7 mV
+     - 205.3 mV
      - ss
      - extracted, split_phase bench
-   * - Fast-mode split at sense enable, no ripple
+   * - Fast-mode split at sense enable, no ripple, ports 0 and 1 (2 to 5 idle)
      - 200 mV (project)
-     - 236.0 mV
+     - 238.1 mV
      - sf
      - extracted, read bench
    * - Split margin, fast and robust, in offset sigmas
      - 5 and 8
-     - 27.1 and 46.0
+     - 7.14 and 11.87
      -
      - extracted, split and sa_offset benches
    * - Fast-mode swing of the low bitline
      - 0.5 V at tt (project)
-     - 0.419 V
+     - 0.433 V
      - tt
      - extracted, read bench
    * - Wordline above 10 % while PCHB is below 90 %
@@ -395,12 +395,12 @@ budget.
      - extracted, read bench
    * - Unselected ALLOC or RESTORE line, highest level
      - 10 % of VDD (project)
-     - 4.18 %
+     - 5.30 %
      - ff
      - extracted, checkpoint bench
    * - Write wordline off before the write inputs may change, margin
      - 0 ns (project)
-     - 0.269 ns
+     - 0.246 ns
      - ss, 1.01 V
      - extracted, write bench
    * - Sense amplifier offset, sigma of 40 seeds
@@ -420,12 +420,12 @@ budget.
      - schematic, in_latch bench
    * - Energy of one fast cycle
      - 14 pJ
-     - 17.75 pJ (unmet)
+     - 17.94 pJ (unmet)
      - tt
      - model, from block benches with the drawn cells extracted
    * - Model read access against transistors
      - 10 %
-     - 1.48 %
+     - 1.43 %
      - ss
      - model and extracted read bench
    * - Sense-error probability, fast mode, worst ripple phase

@@ -88,11 +88,14 @@ design; the results are those of the README's table.
    * - DR7
      - A phase walk of the ripple misses the worst phase inside the development window.
      - moderate
-     - The split bench sweeps the ripple edge across the window in 0.1 ns steps in each
-       mode, with an allocate of opposite data in the read cycle.
-     - Split bench, and once at ss a walked phase (five ripple phases 1 ns apart) compared
-       with the swept minimum.
-     - yes, every corner
+     - In CI the split bench places a rising and a falling ripple edge at the start,
+       middle and end of the development window in each mode, on the worst pair of data
+       value and checkpoint, with the read entry's checkpoint copy flipping in every read
+       cycle; `make split-sweep` steps the edge in 0.1 ns.
+     - Split bench at every corner; the 0.1 ns sweep on the whole slice at sf, fast mode.
+     - CI's three edge positions at every corner (58.3 mV fast at sf); the 0.1 ns sweep
+       at sf in fast mode only, 57.2 mV with the supply rising 0.6 ns after precharge
+       release.
    * - DR8
      - An illegal request cancelled legal requests of the same cycle.
      - moderate
@@ -303,7 +306,8 @@ design; the results are those of the README's table.
        read_low_supply_errors.
      - yes
    * - RV19
-     - CI stays near 55 minutes.
+     - CI takes 98 minutes on 8 cores, most of it the whole-slice split bench (37 to 40
+       minutes a corner) and the pattern.
      - moderate
      - None in this revision.
      - CI wall time in the README.

@@ -71,7 +71,7 @@ CI prints.
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit 25fe45b, which ran
+All figures come from one `.ci/run` on a clean clone of commit 9a5b96b, which ran
 `signoff run` on signoff/esstash.toml and then on signoff/esstash_drawn.toml. In both,
 the bit cell, the sense amplifier and the write driver are simulated from their drawn
 and extracted layout (capacitance only); every other block is simulated from its
@@ -79,47 +79,51 @@ schematic with estimated wire loads. Energy and the model's read access come fro
 model (block benches at the corner), and the controller's figures from its RTL and its
 OpenROAD flow. Worst is the worst value over the corners (tt 1.2 V 27 C, ss 1.08 V 105 C,
 ff 1.32 V -20 C, sf and fs 1.08 V -20 C), or over the conditions named, and each row's
-bench is named beside it. The slice's verdict was SIGNOFF OPEN, with only the energy row
-unmet and listed in signoff/pending; the drawn cells' verdict was SIGNOFF PASS. The later
-commits add the row write_errors (the write bench's errors at every corner, 0 in that run's
-figures) and change the documents and plots only.
+bench is named beside it. The slice's verdict was SIGNOFF OPEN, with the energy row and
+the project's split_fast_budget unmet and listed in signoff/pending; the drawn cells'
+verdict was SIGNOFF PASS. The later commit changes the documents and plots only.
+
+The split rows come from the split bench on the whole slice, with every port reading one
+entry while a checkpoint is allocated. Every other split and read figure below comes from
+the read bench, in which ports 0 and 1 read and ports 2 to 5 are idle, or, for
+split_fast_mismatch, from the same two-port circuit.
 
 | Row | Limit | Worst | Where | Bench | Status |
 | --- | --- | --- | --- | --- | --- |
-| read_fast (CLK to RD, fast mode, every fast read) | at most 2.5 ns | 1.795 ns | ss | read | met |
-| read_fast_stretch | at most 1.8 ns | 1.795 ns | ss | read | met (stretch) |
-| read_robust | at most 4.0 ns | 2.039 ns | ss | read | met |
-| write (CLK falling to cell at 90 %) | at most 2.0 ns | 1.500 ns | ss | write | met |
-| allocate | at most 2.0 ns | 1.429 ns | ss | checkpoint | met |
-| restore | at most 2.0 ns | 1.728 ns | ss | checkpoint | met |
+| read_fast (CLK to RD, fast mode, every fast read) | at most 2.5 ns | 1.792 ns | ss | read | met |
+| read_fast_stretch | at most 1.8 ns | 1.792 ns | ss | read | met (stretch) |
+| read_robust | at most 4.0 ns | 2.043 ns | ss | read | met |
+| write (CLK falling to cell at 90 %) | at most 2.0 ns | 1.518 ns | ss | write | met |
+| allocate | at most 2.0 ns | 1.481 ns | ss | checkpoint | met |
+| restore | at most 2.0 ns | 1.746 ns | ss | checkpoint | met |
 | function_tt (pattern errors) | 0 | 0 | tt | pattern | met |
 | function (pattern errors) | 0 | 0 | every corner | pattern | met |
-| split_fast | at least 0 mV | 221.1 mV | sf | split | met |
-| split_robust | at least 0 mV | 375.4 mV | sf | split | met |
+| split_fast (whole slice, every port reading) | at least 0 mV | 58.3 mV | sf | split | met |
+| split_robust (whole slice, every port reading) | at least 0 mV | 96.9 mV | sf | split | met |
 | sa_offset (sigma of 40 seeds) | reported | 8.16 mV | tt | sa_offset | measured |
-| goal split_fast_sigmas | at least 5 | 27.1 | | split, sa_offset | met |
-| goal split_robust_sigmas | at least 8 | 46.0 | | split, sa_offset | met |
-| energy (model, one fast cycle, every port, one allocate) | at most 14 pJ | 17.75 pJ | tt | model | unmet, pending |
-| model_read (model against transistors) | at most 10 % | 1.48 % | ss | model | met |
+| goal split_fast_sigmas | at least 5 | 7.14 | | split, sa_offset | met |
+| goal split_robust_sigmas | at least 8 | 11.87 | | split, sa_offset | met |
+| energy (model, one fast cycle, every port, one allocate) | at most 14 pJ | 17.94 pJ | tt | model | unmet, pending |
+| model_read (model against transistors) | at most 10 % | 1.43 % | ss | model | met |
 | controller_bench (cocotb failures) | 0 | 0 | | controller | met |
 | controller_reset (unknown outputs after reset) | 0 | 0 | | controller | met |
 | flow_violations (detailed route) | 0 | 0 | | flow | met |
 | flow_setup (slow corner, 5 % derate) | at least 0 ns | 0.687 ns | | flow | met |
 | flow_hold (fast corner, 5 % derate) | at least 0 ns | 0.143 ns | | flow | met |
 | flow_area (controller core) | reported | 8,361 um2 | | flow | measured |
-| split_fast_budget (project) | at least 60 mV | 221.1 mV | sf | split | met |
-| split_robust_budget (project) | at least 96 mV | 375.4 mV | sf | split | met |
-| split_fast_mismatch (project, 3 sigma of 20 samples) | at least 60 mV | 208.7 mV | ss, edge at 4.5 ns | split_phase | met |
-| split_sae_fast (project, no ripple) | at least 200 mV | 236.0 mV | sf | read | met |
-| split_sae_fast_low_supply (project, no ripple) | at least 150 mV | 220.1 mV | sf, 1.01 V | read | met |
-| sense_high_line (project, fast reads) | at least 98 % | 99.30 % | fs | read | met |
-| swing_fast (project, low bitline below VDD) | at most 0.5 V | 0.419 V | tt | read | met |
-| swing_fast_all (project, printed) | reported | 0.470 V | ff | read | measured |
+| split_fast_budget (project) | at least 60 mV | 58.3 mV | sf (58.9 mV at fs) | split | unmet, pending |
+| split_robust_budget (project) | at least 96 mV | 96.9 mV | sf | split | met |
+| split_fast_mismatch (project, 3 sigma of 20 samples, two-port circuit) | at least 60 mV | 205.3 mV | ss, edge at 4.5 ns | split_phase | met |
+| split_sae_fast (project, no ripple) | at least 200 mV | 238.1 mV | sf | read | met |
+| split_sae_fast_low_supply (project, no ripple) | at least 150 mV | 221.7 mV | sf, 1.01 V | read | met |
+| sense_high_line (project, fast reads) | at least 98 % | 99.26 % | fs | read | met |
+| swing_fast (project, low bitline below VDD) | at most 0.5 V | 0.433 V | tt | read | met |
+| swing_fast_all (project, printed) | reported | 0.486 V | ff | read | measured |
 | wordline_precharge_overlap (project) | 0 ns | 0 ns | every corner | read | met |
-| unselected_lines (project, every cycle) | at most 10 % of VDD | 4.18 % | ff | checkpoint | met |
-| unselected_lines at 1.01 V (project) | at most 10 % of VDD | 3.64 % | sf, 1.01 V | checkpoint | met |
-| write_pulse_end (project, margin) | at least 0 ns | 0.585 ns | ss | write | met |
-| write_pulse_end at 1.01 V (project) | at least 0 ns | 0.269 ns | ss, 1.01 V | write | met |
+| unselected_lines (project, every cycle) | at most 10 % of VDD | 5.30 % | ff | checkpoint | met |
+| unselected_lines at 1.01 V (project) | at most 10 % of VDD | 4.66 % | sf, 1.01 V | checkpoint | met |
+| write_pulse_end (project, margin) | at least 0 ns | 0.567 ns | ss | write | met |
+| write_pulse_end at 1.01 V (project) | at least 0 ns | 0.246 ns | ss, 1.01 V | write | met |
 | sa_offset_sigma (project, 40 seeds a corner) | at most 12 mV | 8.55 mV | ss | sa_offset | met |
 | sa_offset_nominal (project, no mismatch) | -3 to 3 mV | -1.11 mV | fs | sa_offset | met |
 | in_latch_setup (project) | at most 0.3 ns | 0.111 ns | ss | in_latch | met |
@@ -130,22 +134,22 @@ figures) and change the documents and plots only.
 | in_latch_window, in_latch_glitch at 1.01 V (project) | 0 errors | 0, 0 | ss, sf, fs at 1.01 V | in_latch | met |
 | in_latch setup, hold at ss, -20 C, 1.01 V (project) | at most 0.3 ns, 0 ns | 0.123 ns, -0.103 ns | ss, -20 C, 1.01 V | in_latch | met |
 | in_latch window, glitch at ss, -20 C, 1.01 V (project) | 0 errors | 0, 0 | ss, -20 C, 1.01 V | in_latch | met |
-| write_low_supply (project) | at most 2.0 ns | 1.430 ns | fs, 1.01 V | write | met |
-| allocate_low_supply (project) | at most 2.0 ns | 1.280 ns | fs, 1.01 V | checkpoint | met |
-| restore_low_supply (project) | at most 2.0 ns | 1.691 ns | fs, 1.01 V | checkpoint | met |
+| write_low_supply (project) | at most 2.0 ns | 1.448 ns | fs, 1.01 V | write | met |
+| allocate_low_supply (project) | at most 2.0 ns | 1.335 ns | fs, 1.01 V | checkpoint | met |
+| restore_low_supply (project) | at most 2.0 ns | 1.714 ns | fs, 1.01 V | checkpoint | met |
 | read, write, checkpoint errors at 1.01 V (project) | 0 | 0, 0, 0 | ss, sf, fs at 1.01 V | read, write, checkpoint | met |
 | read, write, checkpoint errors at ss, -20 C, 1.01 V (project) | 0 | 0, 0, 0 | ss, -20 C, 1.01 V | read, write, checkpoint | met |
 | bit cell write margin, mean / sigma (project) | at least 4.5 sigma | 343 mV / 16.9 mV, 20.3 sigma | sf, 1.01 V | bitcell | met |
 | bit cell allocate flip margin (project) | at least 4.5 sigma | 321 mV / 23.0 mV, 13.9 sigma | sf, 1.01 V | bitcell | met |
 | bit cell allocate retention margin (project) | at least 4.5 sigma | 250 mV / 8.1 mV, 30.9 sigma | fs, 1.01 V | bitcell | met |
-| bit cell restore margin (project) | at least 4.5 sigma | 361 mV / 9.2 mV, 39.1 sigma | fs, 1.01 V | bitcell | met |
+| bit cell restore margin (project) | at least 4.5 sigma | 362 mV / 9.2 mV, 39.3 sigma | fs, 1.01 V | bitcell | met |
 
 The bit cell margins are taken per sample from DC fights with the loops opened, with
 30 fixed seeds a corner; a goal divides the smallest mean by the largest sigma.
 
 The first fast read after a restore (cycle 5 of the read bench, a read of 0) is held to
-read_fast with the others: at ss it took 1.733 ns, against 1.728 ns for the read of 0 in
-cycle 2 and 1.795 ns for the slowest fast read, a read of 1, whose RD rises.
+read_fast with the others: at ss it took 1.734 ns, against 1.730 ns for the read of 0 in
+cycle 2 and 1.792 ns for the slowest fast read, a read of 1, whose RD rises.
 
 The drawn cells' configuration, in the same run:
 
@@ -157,34 +161,40 @@ The drawn cells' configuration, in the same run:
 | write_driver_discharge (16-cell write bitline, 62 fF) | at most 0.4 ns | 0.350 ns | ss | met |
 
 The planted faults were all caught in that run: replica_double (the fast replica with
-eight cells) gives a split at sense enable of 162.3 mV at sf, under the 200 mV row at
+eight cells) gives a split at sense enable of 161.3 mV at sf, under the 200 mV row at
 four corners; isolation_on (the sense amplifier's isolation held on) leaves the high
-bitline at 94.9 % of VDD at ff, under the 98 % row at all five; free_slot_picker (the
+bitline at 94.7 % of VDD at ff, under the 98 % row at all five; free_slot_picker (the
 controller's picker blind to checkpoint 3) gives 10,011 failures in the cocotb
 testbench; crossed_checkpoint (a checkpoint latch drawn with its nodes crossed) fails LVS
-of rat_bit. The isolation fault moves the model's read access by 7 ps at tt and its
-energy from 17.75 to 19.02 pJ (see doc/design_review.rst, DR5).
+of rat_bit. In the run on commit 25fe45b, before this bit cell, the isolation fault moved
+the model's read access by 7 ps at tt and its energy from 17.75 to 19.02 pJ; that model
+run was not repeated on this cell (see doc/design_review.rst, DR5).
 
-Two items stay in signoff/pending. The energy row is unmet at 17.75 pJ: the energy
+Three items stay in signoff/pending. The energy row is unmet at 17.94 pJ: the energy
 revision's first part (latch capture, a wordline ended by the replica, gated decoders,
 lighter timing) brought it from 23.49 pJ, and the sense amplifiers and write drivers are
-redesigned in its second part. The bitline-coupling item records a fault found while
-building this revision: the drawn bit cell runs each complement read bitline between two
-other ports' true bitlines, which the benches model for their full cells only (see
-doc/design_review.rst, R3-1). The slow, cold, low-supply crossing of the first design is
-closed: every row now holds at ss, -20 C and 1.01 V.
+redesigned in its second part. The project's split_fast_budget row (60 mV, five times the
+12 mV offset budget) is unmet at 58.3 mV, although the specification's 5 sigma holds
+(7.14 sigma). `make split-sweep` at sf, run in fast mode only, found 57.2 mV with the
+supply rising 0.6 ns after precharge release, 1.1 mV below CI's three edge positions. The loss comes mostly from the bitline-coupling item: the drawn bit cell
+runs each complement read bitline between two other ports' true bitlines, so when every
+port reads 1, port 5's high line follows its neighbours down. The split bench now carries
+that coupling over the whole column, and the read bench still for its two full cells only
+(see doc/design_review.rst, R3-1). The slow, cold, low-supply crossing of the first design
+is closed: every row now holds at ss, -20 C and 1.01 V.
 
-### CPU time of the long benches
+### Run time of the long benches
 
-| Bench | CPU time | Run |
+| Bench | Time a run | Run |
 | --- | --- | --- |
-| pattern | tt 926 s, ss 824 s, ff 957 s, sf 899 s, fs 919 s | the `.ci/run` above, each ngspice process's CPU time read every 20 s (so up to 20 s low) |
-| split | tt 526 s, ss 806 s, ff 304 s, sf 751 s, fs 804 s | the same run and reading |
-| read | 189 to 209 s a run, 9 runs | the same run and reading |
-| model | 309 to 340 s a corner, its transistor read included | the model's own count of its CPU time and its ngspice runs' |
+| pattern | tt 1,810 s, ss 1,670 s, ff 1,872 s, sf 1,816 s, fs 1,773 s | the `.ci/run` above, from the times of each run folder's deck and log, with runs sharing the 8 cores |
+| split | tt 2,404 s, ss 2,409 s, ff 2,214 s, sf 2,210 s, fs 2,254 s | the same run and reading |
+| read | 343 to 492 s a run, 9 runs | the same run and reading |
+| model | 535 to 656 s a corner, its transistor read included | the same run and reading |
 
-The pattern and split decks use KLU (`.option klu`), after their figures were compared
-with and without it. The whole `.ci/run` above took 2,590 s (43 minutes) on 8 cores.
+The pattern deck and the two-port split circuit use KLU (`.option klu`), after their
+figures were compared with and without it. The whole-slice split circuit uses it too,
+without that comparison. The whole `.ci/run` above took 5,903 s (98 minutes) on 8 cores.
 
 ## Layout of the repository
 
