@@ -9,8 +9,8 @@
 * The mode's worst pair is then read in two more runs, one for each polarity of ripple
 * edge. Their clock period is one step longer than the ripple's, so the edge walks back
 * through the development window (precharge release to sense enable) one step a cycle.
-* The steps put the edge at the window's start, middle and end, which keeps a corner near
-* 30 minutes; ripple_step_ns = 0.1 gives the 0.1 ns sweep (make split-sweep). The
+* The steps put the edge at the window's start, middle and end, which keeps a corner to about
+* 40 minutes in CI; ripple_step_ns = 0.1 gives the 0.1 ns sweep (make split-sweep). The
 * smallest split of the six ports counts in each cycle.
 
 .include $ROOT/benches/split_column.spice
