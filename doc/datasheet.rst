@@ -12,7 +12,8 @@ The bit cell with its four checkpoint cells, the sense amplifier and the write d
 drawn, and every transistor figure below is simulated with their extracted layout
 (capacitance only) and with the other blocks from their schematics and estimated wire
 loads. Energy and sense-error probability come from the behavioural model in model/,
-whose parameters are block benches simulated at the same corner. The results table at
+whose parameters are block benches simulated at the same corner; the probability with every
+port reading puts the split bench's splits into the model's equation. The results table at
 the end names the source and the run of each figure.
 
 Operation
@@ -50,8 +51,9 @@ Modes
 MODE selects the sense timing in the cycle that captures it. In fast mode (0) four
 replica cells discharge the replica bitline and sense enable fires early. In robust mode
 (1) two do, so sense enable waits longer and the split at sense enable is about 1.7 times
-as large, for about 0.24 ns more read access at ss. The planned cycle is 6 ns in fast
-mode and 8 ns in robust mode, with a 50 % duty cycle.
+as large (split bench, whole slice), for about 0.25 ns more read access at ss (read bench,
+port 0). The planned cycle is 6 ns in fast mode and 8 ns in robust mode, with a 50 % duty
+cycle.
 
 Controller
 ----------
@@ -204,13 +206,22 @@ is a pulse of about 0.5 ns at ss, gated by that port's RE.
 
 The fast read at ss spends its time as follows (model stages, from the model's block
 benches at ss): clock and wordline enable 0.43 ns, port gate, predecode and wordline
-0.50 ns, bitline development to sense enable 0.44 ns, sense 0.25 ns and output latch and
-RD driver 0.15 ns, 1.77 ns in all against 1.79 ns on the transistors. The first read
-after a restore, a read of 0, took 1.733 ns at ss against 1.728 ns for another read of 0.
+0.51 ns, bitline development to sense enable 0.43 ns, sense 0.25 ns and output latch and
+RD driver 0.15 ns, 1.77 ns in all against 1.79 ns on the transistors. Both are port 0's
+read with ports 2 to 5 idle. The first read after a restore, a read of 0, took 1.734 ns at
+ss against 1.730 ns for another read of 0.
+
+No bench times a read of ports 2 to 5. With every port reading one entry, port 5's fast
+split at sense enable at sf is 58.3 mV under the ripple and 66.5 to 88.7 mV with the
+supply held at the ripple's low half (split bench), against 238.1 mV for port 0 in the read
+bench, and a smaller split takes the sense amplifier longer to resolve. The 1.8 ns stretch
+is therefore written as missed with all six ports reading, and the 2.5 ns limit is shown
+for port 0 only.
 
 .. image:: read_access.png
 
-The bars are the read bench on transistors and the marks the model, at each corner.
+The bars are the read bench on transistors (port 0, ports 2 to 5 idle) and the marks the
+model, at each corner.
 
 Energy
 ------
@@ -283,13 +294,21 @@ from the sa_offset bench's 40 fixed-seed runs. The noise is an estimate from ngs
 periodic noise analysis. It is about 0.5 mV, small beside the offset. Under the ripple
 the replica trips at a fixed share of the supply, so the model scales the split by the
 supply averaged over the development window, and the worst phase puts the whole window
-in the ripple's low half. The model's smallest fast-mode split at the worst phase is 230 mV
-(sf), which puts the error probability near 10^-156, far below anything a pattern can show.
-These figures take the bitline coupling of the read bench's two full cells only; the
-whole column's coupling, with two neighbouring ports reading 0, would cut the split far
-more (see the design review, R3-1). A
-million random rename-stage accesses at each corner, with the corner's probability, give
-no error, which bounds the error rate at 3.0e-6 (95 %, one-sided).
+in the ripple's low half.
+
+The model's split is that of its column bench, in which port 0 reads and the other ports
+are idle. Its smallest fast-mode split at the worst phase is 230 mV (sf), which puts the
+model's error probability near 10^-156, and a million random rename-stage accesses at each
+corner, with the corner's probability, give no error, which bounds the model's error rate
+at 3.0e-6 (95 %, one-sided). Both figures take ports 2 to 5 idle and do not hold with every
+port reading.
+
+With every port reading one entry and a checkpoint allocated, the split bench's smallest
+splits under the ripple are 58.3 mV in fast mode and 96.9 mV in robust mode, both at sf.
+The equation above, with the model's offset sigma and noise at sf (8.56 and 0.51 mV), gives
+about 10^-11 and 10^-29 for one sense amplifier's read in that case. All four inputs are
+figures of the run named under Results, and the two probabilities were computed from them
+with the model's error-probability function; no bench prints them.
 
 .. image:: split_phase.png
 
@@ -298,6 +317,9 @@ checkpoint 3 allocated, in both modes, with a rising and a falling ripple edge p
 the start, middle and end of the development window, at the corner where it is smallest.
 
 .. image:: error_probability.png
+
+The model's error probability against the split at sense enable, with the offset sigma
+and noise of tt and ss; the dashed line is the project's 60 mV split budget.
 
 Results
 -------
@@ -308,7 +330,7 @@ All figures come from one `.ci/run` on a clean clone of commit 9a5b96b (98 minut
 comes from the model, from a schematic bench or from a bench whose drawn cells are
 extracted (the bit cell, sense amplifier and write driver are extracted in every slice
 bench, the other blocks are schematics). A limit marked project is the design's own
-budget.
+budget. The read bench's figures are port 0's, with ports 2 to 5 idle.
 
 .. list-table::
    :header-rows: 1
@@ -318,12 +340,17 @@ budget.
      - Worst
      - Where
      - Source
-   * - Fast read, CLK to RD, every fast read
+   * - Fast read, CLK to RD, port 0, ports 2 to 5 idle
      - 2.5 ns (stretch 1.8 ns)
      - 1.792 ns
      - ss
      - extracted, read bench
-   * - Robust read, CLK to RD
+   * - Fast-read stretch with all six ports reading
+     - 1.8 ns
+     - written as missed; no bench times ports 2 to 5
+     -
+     - none
+   * - Robust read, CLK to RD, port 0, ports 2 to 5 idle
      - 4.0 ns
      - 2.043 ns
      - ss
@@ -358,12 +385,14 @@ budget.
      - 0
      - every corner
      - extracted, pattern bench with the controller's RTL
-   * - Fast-mode split at sense enable, under ripple, whole slice, every port reading
+   * - Fast-mode split at sense enable, under ripple, whole slice, every port reading, a
+       checkpoint allocated
      - 60 mV (project)
      - 58.3 mV (unmet)
      - sf
      - extracted, split bench
-   * - Robust-mode split at sense enable, under ripple, whole slice, every port reading
+   * - Robust-mode split at sense enable, under ripple, whole slice, every port reading, a
+       checkpoint allocated
      - 96 mV (project)
      - 96.9 mV
      - sf
@@ -373,12 +402,12 @@ budget.
      - 205.3 mV
      - ss
      - extracted, split_phase bench
-   * - Fast-mode split at sense enable, no ripple, ports 0 and 1 (2 to 5 idle)
+   * - Fast-mode split at sense enable, no ripple, port 0 (2 to 5 idle)
      - 200 mV (project)
      - 238.1 mV
      - sf
      - extracted, read bench
-   * - Split margin, fast and robust, in offset sigmas
+   * - Split margin, fast and robust, in offset sigmas, whole slice, every port reading
      - 5 and 8
      - 7.14 and 11.87
      -
@@ -428,12 +457,18 @@ budget.
      - 1.43 %
      - ss
      - model and extracted read bench
-   * - Sense-error probability, fast mode, worst ripple phase
+   * - Sense-error probability, fast mode, worst ripple phase, port 0 alone (does not hold
+       with every port reading)
      -
      - 10^-156
      - sf
      - model, noise from .noise (estimate)
-   * - Long random patterns, errors in 10^6 accesses
+   * - Sense-error probability, fast and robust, whole slice, every port reading
+     -
+     - about 10^-11 and 10^-29
+     - sf
+     - computed from the split bench's splits and the model's offset sigma and noise
+   * - Long random patterns, errors in 10^6 accesses, model's probability (port 0 alone)
      -
      - 0 (bound 3.0e-6)
      - every corner

@@ -6,9 +6,10 @@ concrete cases by hand. A second reading of the plan added cases R2-1 to R2-4. T
 cut was then reviewed by reading its netlists and running its benches at ss and off their
 rows' conditions (RV1 to RV5), and the plan for the drawn core by a reviewer who worked its
 cases by hand (RV6 to RV10). The first design's waveforms and the energy revision's plan
-gave RV11 to RV19, and building the revision gave R3-1 and R3-2. Each finding below is held by a
-test or a bench run; the last column says whether that run has been made on the current
-design; the results are those of the README's table.
+gave RV11 to RV19, and building the revision gave R3-1 to R3-3. Each finding below but
+R3-3, for which no bench is built yet, is held by a test or a bench run; the last column
+says whether that run has been made on the current design; the results are those of the
+README's table.
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +179,8 @@ design; the results are those of the README's table.
      - Buffered output stage (latch node to RD 0.06 to 0.07 ns at ss) and a sharper WLENP
        edge. WLEN later had to wait 0.29 ns more for the slowest address at 1.01 V, and
        the fast read at ss was 2.07 ns; with the latches and WLEN two stages after CLK the
-       energy revision brings it under the 1.8 ns stretch row.
+       energy revision brings port 0's read, with ports 2 to 5 idle, under the 1.8 ns
+       stretch row. No bench times ports 2 to 5.
      - Read bench, rows read_fast and read_fast_stretch with the three cells extracted.
      - yes, every corner
    * - RV5
@@ -266,8 +268,8 @@ design; the results are those of the README's table.
      - Real cells in rows 0 and 15 with opposite data; port 0 switches all four address
        bits into every read; cycle 4 restores checkpoint 0 and cycle 5 reads the restored
        entry; RD0 and RD1 are checked for any crossing of VDD/2 in every cycle.
-     - Read bench (every fast read printed as access_fast_ns, glitches counted as read
-       errors).
+     - Read bench (every fast read of port 0 printed as access_fast_ns, glitches counted
+       as read errors).
      - yes, every corner, 1.01 V and ss, -20 C, 1.01 V
    * - RV15
      - The replica wordline leads the real one, so the replica does not track the decoder.
@@ -331,3 +333,10 @@ design; the results are those of the README's table.
      - One via pad a line, beside its contact.
      - Split bench, each checkpoint allocated.
      - yes
+   * - R3-3
+     - README and datasheet gave two-port figures (read access, stretch, splits, error
+       probability) as the macro's.
+     - moderate
+     - Each names its ports; stretch written as missed with six ports reading.
+     - None times ports 2 to 5; in signoff/pending.
+     - no

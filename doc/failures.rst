@@ -424,3 +424,16 @@ Energy revision: an ALLOC edge lifted a floating read bitline
   Releasing the precharge after the ALLOC edge was weighed and left, because at ss the line
   reaches 90 % only 48 ps before the wordline starts, so every read would wait for it. The
   split bench now reads every port on the whole slice with each checkpoint allocated.
+
+Documents: figures of benches with ports 2 to 5 idle stood as the macro's
+  The read bench times port 0 and measures its split with ports 0 and 1 reading and ports
+  2 to 5 idle, the split_phase circuit reads the same two ports, and the model's column
+  bench reads port 0 alone. The README and the datasheet gave their read access ("every
+  fast read"), the 1.8 ns stretch as met, the two-port splits and the model's
+  sense-error probability (near 10^-156, with its million-access bound) without saying so.
+  On the whole slice with every port reading, port 5's fast split at sf is 58.3 mV under
+  the ripple against 238.1 mV for port 0 in the read bench (CI run on 9a5b96b). Each figure now names the
+  ports it was measured with; the stretch is written as missed with all six ports reading,
+  and a read bench that times every port is listed in signoff/pending as not built. The
+  datasheet also gives the probability that the split bench's splits put into the model's
+  equation, about 10^-11 in fast mode at sf.

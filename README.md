@@ -81,28 +81,30 @@ OpenROAD flow. Worst is the worst value over the corners (tt 1.2 V 27 C, ss 1.08
 ff 1.32 V -20 C, sf and fs 1.08 V -20 C), or over the conditions named, and each row's
 bench is named beside it. The slice's verdict was SIGNOFF OPEN, with the energy row and
 the project's split_fast_budget unmet and listed in signoff/pending; the drawn cells'
-verdict was SIGNOFF PASS. The later commit changes the documents and plots only.
+verdict was SIGNOFF PASS. The later commits change the documents, plots, comments, the
+rows' descriptions and signoff/pending only.
 
-The split rows come from the split bench on the whole slice, with every port reading one
-entry while a checkpoint is allocated. Every other split and read figure below comes from
-the read bench, in which ports 0 and 1 read and ports 2 to 5 are idle, or, for
-split_fast_mismatch, from the same two-port circuit.
+The split rows, their two sigma goals and the two split budgets come from the split bench
+on the whole slice, with every port reading one entry while a checkpoint is allocated. The
+read rows and every other split figure below come from the read bench, in which ports 0
+and 1 read and ports 2 to 5 are idle, and are port 0's; split_fast_mismatch comes from the
+same two-port circuit. No bench times a read of ports 2 to 5 (see signoff/pending below).
 
 | Row | Limit | Worst | Where | Bench | Status |
 | --- | --- | --- | --- | --- | --- |
-| read_fast (CLK to RD, fast mode, every fast read) | at most 2.5 ns | 1.792 ns | ss | read | met |
-| read_fast_stretch | at most 1.8 ns | 1.792 ns | ss | read | met (stretch) |
-| read_robust | at most 4.0 ns | 2.043 ns | ss | read | met |
+| read_fast (CLK to RD, fast mode, port 0 of the read bench, ports 2 to 5 idle) | at most 2.5 ns | 1.792 ns | ss | read | met |
+| read_fast_stretch (port 0, ports 2 to 5 idle) | at most 1.8 ns | 1.792 ns | ss | read | met for port 0 only; missed with all six ports reading, pending |
+| read_robust (port 0, ports 2 to 5 idle) | at most 4.0 ns | 2.043 ns | ss | read | met |
 | write (CLK falling to cell at 90 %) | at most 2.0 ns | 1.518 ns | ss | write | met |
 | allocate | at most 2.0 ns | 1.481 ns | ss | checkpoint | met |
 | restore | at most 2.0 ns | 1.746 ns | ss | checkpoint | met |
 | function_tt (pattern errors) | 0 | 0 | tt | pattern | met |
 | function (pattern errors) | 0 | 0 | every corner | pattern | met |
-| split_fast (whole slice, every port reading) | at least 0 mV | 58.3 mV | sf | split | met |
-| split_robust (whole slice, every port reading) | at least 0 mV | 96.9 mV | sf | split | met |
+| split_fast (whole slice, every port reading, a checkpoint allocated) | at least 0 mV | 58.3 mV | sf | split | met |
+| split_robust (whole slice, every port reading, a checkpoint allocated) | at least 0 mV | 96.9 mV | sf | split | met |
 | sa_offset (sigma of 40 seeds) | reported | 8.16 mV | tt | sa_offset | measured |
-| goal split_fast_sigmas | at least 5 | 7.14 | | split, sa_offset | met |
-| goal split_robust_sigmas | at least 8 | 11.87 | | split, sa_offset | met |
+| goal split_fast_sigmas (whole slice, every port reading) | at least 5 | 7.14 | | split, sa_offset | met |
+| goal split_robust_sigmas (whole slice, every port reading) | at least 8 | 11.87 | | split, sa_offset | met |
 | energy (model, one fast cycle, every port, one allocate) | at most 14 pJ | 17.94 pJ | tt | model | unmet, pending |
 | model_read (model against transistors) | at most 10 % | 1.43 % | ss | model | met |
 | controller_bench (cocotb failures) | 0 | 0 | | controller | met |
@@ -111,11 +113,11 @@ split_fast_mismatch, from the same two-port circuit.
 | flow_setup (slow corner, 5 % derate) | at least 0 ns | 0.687 ns | | flow | met |
 | flow_hold (fast corner, 5 % derate) | at least 0 ns | 0.143 ns | | flow | met |
 | flow_area (controller core) | reported | 8,361 um2 | | flow | measured |
-| split_fast_budget (project) | at least 60 mV | 58.3 mV | sf (58.9 mV at fs) | split | unmet, pending |
-| split_robust_budget (project) | at least 96 mV | 96.9 mV | sf | split | met |
-| split_fast_mismatch (project, 3 sigma of 20 samples, two-port circuit) | at least 60 mV | 205.3 mV | ss, edge at 4.5 ns | split_phase | met |
-| split_sae_fast (project, no ripple) | at least 200 mV | 238.1 mV | sf | read | met |
-| split_sae_fast_low_supply (project, no ripple) | at least 150 mV | 221.7 mV | sf, 1.01 V | read | met |
+| split_fast_budget (project, whole slice) | at least 60 mV | 58.3 mV | sf (58.9 mV at fs) | split | unmet, pending |
+| split_robust_budget (project, whole slice) | at least 96 mV | 96.9 mV | sf | split | met |
+| split_fast_mismatch (project, 3 sigma of 20 samples, two-port circuit, ports 2 to 5 idle) | at least 60 mV | 205.3 mV | ss, edge at 4.5 ns | split_phase | met |
+| split_sae_fast (project, no ripple, port 0, ports 2 to 5 idle) | at least 200 mV | 238.1 mV | sf | read | met |
+| split_sae_fast_low_supply (project, no ripple, port 0, ports 2 to 5 idle) | at least 150 mV | 221.7 mV | sf, 1.01 V | read | met |
 | sense_high_line (project, fast reads) | at least 98 % | 99.26 % | fs | read | met |
 | swing_fast (project, low bitline below VDD) | at most 0.5 V | 0.433 V | tt | read | met |
 | swing_fast_all (project, printed) | reported | 0.486 V | ff | read | measured |
@@ -170,18 +172,24 @@ of rat_bit. In the run on commit 25fe45b, before this bit cell, the isolation fa
 the model's read access by 7 ps at tt and its energy from 17.75 to 19.02 pJ; that model
 run was not repeated on this cell (see doc/design_review.rst, DR5).
 
-Three items stay in signoff/pending. The energy row is unmet at 17.94 pJ: the energy
+Four items stay in signoff/pending. The energy row is unmet at 17.94 pJ: the energy
 revision's first part (latch capture, a wordline ended by the replica, gated decoders,
 lighter timing) brought it from 23.49 pJ, and the sense amplifiers and write drivers are
 redesigned in its second part. The project's split_fast_budget row (60 mV, five times the
 12 mV offset budget) is unmet at 58.3 mV, although the specification's 5 sigma holds
 (7.14 sigma). `make split-sweep` at sf, run in fast mode only, found 57.2 mV with the
-supply rising 0.6 ns after precharge release, 1.1 mV below CI's three edge positions. The loss comes mostly from the bitline-coupling item: the drawn bit cell
-runs each complement read bitline between two other ports' true bitlines, so when every
-port reads 1, port 5's high line follows its neighbours down. The split bench now carries
-that coupling over the whole column, and the read bench still for its two full cells only
-(see doc/design_review.rst, R3-1). The slow, cold, low-supply crossing of the first design
-is closed: every row now holds at ss, -20 C and 1.01 V.
+supply rising 0.6 ns after precharge release, 1.1 mV below CI's three edge positions. The
+loss comes mostly from the bitline-coupling item: the drawn bit cell runs each complement
+read bitline between two other ports' true bitlines, so when every port reads 1, port 5's
+high line follows its neighbours down. The split bench now carries that coupling over the
+whole column, and the read bench still for its two full cells only (see
+doc/design_review.rst, R3-1). No bench times a read of ports 2 to 5. With every port
+reading, port 5's fast split at sense enable at sf is 58.3 mV under the ripple and 66.5 to
+88.7 mV with the supply held at the ripple's low half (split bench), against 238.1 mV for
+port 0 in the read bench, and a smaller split takes the sense amplifier longer to resolve.
+The 1.8 ns stretch is therefore written as missed with all six ports reading, and the
+2.5 ns read_fast limit is shown for port 0 only. The slow, cold, low-supply crossing of the
+first design is closed: every row now holds at ss, -20 C and 1.01 V.
 
 ### Run time of the long benches
 
