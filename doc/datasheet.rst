@@ -238,8 +238,8 @@ nodes through its bitlines after the read. The controller's share is an estimate
 flip-flop and gate benches.
 
 The slice still misses its 14 pJ limit at 17.94 pJ, against the first design's 23.49 pJ.
-The sense amplifiers and the write drivers are the next to be redesigned. The table gives each block
-beside its share of the 13.5 pJ budget.
+The sense amplifiers and the write drivers are the next to be redesigned. The table gives
+each block beside its share of the 13.5 pJ budget.
 
 .. list-table::
    :header-rows: 1
@@ -300,8 +300,8 @@ The model's split is that of its column bench, in which port 0 reads and the oth
 are idle. Its smallest fast-mode split at the worst phase is 230 mV (sf), which puts the
 model's error probability near 10^-156, and a million random rename-stage accesses at each
 corner, with the corner's probability, give no error, which bounds the model's error rate
-at 3.0e-6 (95 %, one-sided). Both figures take ports 2 to 5 idle and do not hold with every
-port reading.
+at 3.0e-6 (95 %, one-sided). Both figures take every other port idle and do not hold with
+every port reading.
 
 With every port reading one entry and a checkpoint allocated, the split bench's smallest
 splits under the ripple are 58.3 mV in fast mode and 96.9 mV in robust mode, both at sf.

@@ -308,8 +308,8 @@ README's table.
        read_low_supply_errors.
      - yes
    * - RV19
-     - CI takes 98 minutes on 8 cores, most of it the whole-slice split bench (37 to 40
-       minutes a corner) and the pattern.
+     - CI took 98 minutes on 8 cores on commit 9a5b96b and about 105 on 4eddc30, most of
+       it the whole-slice split bench (37 to 40 minutes a corner) and the pattern.
      - moderate
      - None in this revision.
      - CI wall time in the README.

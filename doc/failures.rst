@@ -432,8 +432,8 @@ Documents: figures of benches with ports 2 to 5 idle stood as the macro's
   fast read"), the 1.8 ns stretch as met, the two-port splits and the model's
   sense-error probability (near 10^-156, with its million-access bound) without saying so.
   On the whole slice with every port reading, port 5's fast split at sf is 58.3 mV under
-  the ripple against 238.1 mV for port 0 in the read bench (CI run on 9a5b96b). Each figure now names the
-  ports it was measured with; the stretch is written as missed with all six ports reading,
-  and a read bench that times every port is listed in signoff/pending as not built. The
-  datasheet also gives the probability that the split bench's splits put into the model's
-  equation, about 10^-11 in fast mode at sf.
+  the ripple against 238.1 mV for port 0 in the read bench (CI run on 9a5b96b). Each
+  figure now names the ports it was measured with; the stretch is written as missed with
+  all six ports reading, and a read bench that times every port is listed in
+  signoff/pending as not built. The datasheet also gives the probability that the split
+  bench's splits put into the model's equation, about 10^-11 in fast mode at sf.

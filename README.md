@@ -82,7 +82,8 @@ ff 1.32 V -20 C, sf and fs 1.08 V -20 C), or over the conditions named, and each
 bench is named beside it. The slice's verdict was SIGNOFF OPEN, with the energy row and
 the project's split_fast_budget unmet and listed in signoff/pending; the drawn cells'
 verdict was SIGNOFF PASS. The later commits change the documents, plots, comments, the
-rows' descriptions and signoff/pending only.
+rows' descriptions and signoff/pending only; a `.ci/run` on a clean clone of 4eddc30 gave
+the same figure in every row and took about 105 minutes.
 
 The split rows, their two sigma goals and the two split budgets come from the split bench
 on the whole slice, with every port reading one entry while a checkpoint is allocated. The
